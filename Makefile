@@ -1,0 +1,40 @@
+SHELL := bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/sequencer.mk
+
+.PHONY: all build test pytest signoff startup-tt supplies sizing clean
+
+all build: sequencer
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+# every configuration whole; only FAIL and ERROR stop the build
+signoff: build
+	@echo "signoff/pending:"; cat signoff/pending; echo
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  echo "$$config: $$(tail -n 1 build/$$name.signoff.log)"; \
+	  case "$$(tail -n 1 build/$$name.signoff.log)" in \
+	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    *) status=1 ;; \
+	  esac; \
+	done; exit $$status
+
+test: pytest signoff
+
+startup-tt: build
+	signoff sim signoff/arosc.toml startup --corner tt
+
+supplies: build
+	signoff sim benches/supplies.toml supplies --corner tt
+
+sizing:
+	$(PYTHON) -m sizing.sweep --work build/sizing
+	$(PYTHON) -m sizing.size
+
+clean:
+	rm -rf build

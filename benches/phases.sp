@@ -1,0 +1,66 @@
+AROSC phase generation and dead time at the switch gates
+.include ../spice/arosc_sw_high.spice
+.include ../spice/arosc_sw_mid.spice
+.include ../spice/arosc_sw_low.spice
+.include ../spice/arosc_drv_high.spice
+.include ../spice/arosc_drv_low.spice
+.include ../spice/arosc_level_shifter.spice
+.include ../spice/arosc_phase_gate.spice
+.include ../spice/arosc_vdd18_detect.spice
+.include ../spice/arosc_inv18.spice
+.include ../spice/arosc_nor3.spice
+.include ../spice/arosc_nonoverlap.spice
+.include ../spice/arosc_discharge.spice
+.include ../spice/arosc_slice.spice
+.include ../spice/arosc_core.spice
+
+.param iload=0.1
+
+* supplies
+vsrc vsrc 0 {vin}
+rsrc vsrc vinb 20m
+cbyp vinb nbyp 10u
+rbyp nbyp 0 5m
+vmeas_vin vinb vin 0
+vsrc18 vsrc18 0 {vdd}
+rsrc18 vsrc18 vdd18b 0.5
+cbyp18 vdd18b 0 100n
+vmeas_vdd18 vdd18b vdd18 0
+
+* clock and controls, 1.8 v through 50 ohm
+vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clks clk 50
+vctl ctls 0 {vdd}
+rctl ctls ctl 50
+* run drops for 3 us in the middle, as in a power-down
+vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd} 6.5u {vdd} 6.502u 0 9.5u 0 9.502u {vdd})
+rrun runs run 50
+vdis diss 0 0
+rdis diss dis 50
+
+xcore vin vdd18 0 clk run dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
+
+* flying and output capacitors with their esr
+rcf cft cfi 50m
+cf cfi cfb 2u
+rco vout coi 50m
+co coi 0 100n
+iload vout 0 {iload}
+
+* parameters as vectors for the control block
+vpar_iload par_iload 0 {iload}
+vpar_vin par_vin 0 {vin}
+
+.option klu
+.ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
++ v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
+.tran 1n 16u 0 2n uic
+.save v(vin) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
+
+.control
+set num_threads=1
+run
+set filetype=binary
+write phases.raw v(vin) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
+.endc
+.end

@@ -1,0 +1,88 @@
+AROSC steady state, all segments on
+.include ../spice/arosc_sw_high.spice
+.include ../spice/arosc_sw_mid.spice
+.include ../spice/arosc_sw_low.spice
+.include ../spice/arosc_drv_high.spice
+.include ../spice/arosc_drv_low.spice
+.include ../spice/arosc_level_shifter.spice
+.include ../spice/arosc_phase_gate.spice
+.include ../spice/arosc_vdd18_detect.spice
+.include ../spice/arosc_inv18.spice
+.include ../spice/arosc_nor3.spice
+.include ../spice/arosc_nonoverlap.spice
+.include ../spice/arosc_discharge.spice
+.include ../spice/arosc_slice.spice
+.include ../spice/arosc_core.spice
+
+.param iload=0.1
+
+* supplies
+vsrc vsrc 0 {vin}
+rsrc vsrc vinb 20m
+cbyp vinb nbyp 10u
+rbyp nbyp 0 5m
+vmeas_vin vinb vin 0
+vsrc18 vsrc18 0 {vdd}
+rsrc18 vsrc18 vdd18b 0.5
+cbyp18 vdd18b 0 100n
+vmeas_vdd18 vdd18b vdd18 0
+
+* clock and controls, 1.8 v through 50 ohm
+vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clks clk 50
+vctl ctls 0 {vdd}
+rctl ctls ctl 50
+vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd})
+rrun runs run 50
+vdis diss 0 0
+rdis diss dis 50
+
+xcore vin vdd18 0 clk run dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
+
+* flying and output capacitors with their esr
+rcf cft cfi 50m
+cf cfi cfb 2u
+rco vout coi 50m
+co coi 0 100n
+iload vout 0 {iload}
+
+* parameters as vectors for the control block
+vpar_iload par_iload 0 {iload}
+vpar_vin par_vin 0 {vin}
+
+.option klu
+.ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
++ v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
+.tran 2n 40u 0 5n uic
+
+.control
+set num_threads=1
+run
+set filetype=binary
+write stress.raw
+let il = v(par_iload)[0]
+meas tran vin_avg avg v(vin) from=20u to=40u
+meas tran vout_avg avg v(vout) from=20u to=40u
+meas tran vout_max max v(vout) from=20u to=40u
+meas tran vout_min min v(vout) from=20u to=40u
+let pin_t = v(vin)*i(vmeas_vin)
+let p18_t = v(vdd18)*i(vmeas_vdd18)
+meas tran pin avg pin_t from=20u to=40u
+meas tran p18 avg p18_t from=20u to=40u
+meas tran iin avg i(vmeas_vin) from=20u to=40u
+meas tran i18 avg i(vmeas_vdd18) from=20u to=40u
+let ripple = (vout_max - vout_min)*1000
+let iin_ma = (iin + i18)*1000
+let iin_vdd18_ma = i18*1000
+echo "ripple_mv = $&ripple"
+echo "iin_ma = $&iin_ma"
+echo "iin_vdd18_ma = $&iin_vdd18_ma"
+if il > 0
+  let rout = (vin_avg/2 - vout_avg)/il
+  let eff = 100*vout_avg*il/(pin + p18)
+  echo "rout_ohm = $&rout"
+  echo "eff_pct = $&eff"
+end
+print vin_avg vout_avg
+.endc
+.end

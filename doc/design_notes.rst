@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry records a failure met while building the first circuit: what failed, its cause and the fix.
+Figures are schematic-level ngspice runs at the typical corner unless stated.
+
+Power stage
+-----------
+
+Wide switches found no model
+   A 7.7 mm switch written as one device stopped ngspice with "could not find a valid modelname".
+   The kit bins the thick-oxide models on the total width, up to 1.01 mm.
+   Each switch segment is now a set of equal parallel devices of at most 1 mm with 10 um fingers.
+
+Subcircuit parameters named like the kit's
+   Passing ``w={w/...}`` into the kit devices gave formula errors, because the kit's subcircuits evaluate
+   their own ``w`` and ``l`` in the same scope. The switch cells take ``wt`` and ``lch`` instead.
+   ngspice's expression parser has no ``round()``, so finger counts use ``floor(x+0.5)``.
+
+Clock phase shorted to a gate line
+   The first steady run settled at VOUT = -0.52 V with 100 mA load. The clock generator's phase output and
+   the level-shifted phase line shared the node name ``p1`` inside the core, so the 1.8 V and 3 V phases were
+   tied together and phase 1 never reached the switches. The clock outputs are now ``ck1`` and ``ck2``.
+
+Deep n-well junction models
+   The kit's parasitic ``diode_pw2dn`` and ``diode_ps2dn`` read 3.9 mA in reverse at 3 V and nothing in forward
+   bias in ngspice, so the 5 V well diode ``diode_pw2nd_05v5`` stands in for the deep n-well to substrate junction.
+   A separate p-well to deep n-well diode then made the time step collapse at the first phase edge. That junction
+   is already the base-collector junction of the area-scaled npn on each well, so it is not drawn again.
+
+Well selector too weak
+   With 4 um selector devices the p-well of S2 lagged the drain at a phase edge, because the drain junction of a
+   7.3 mm switch couples several pF into the well. The selector devices are 60 um each.
+
+Testbenches
+-----------
+
+Steady-state operating point
+   The steady run failed at its operating point with gate lines at mid-rail (1.85 V), because the cross-coupled
+   clock gates and level shifters have no unique DC state while RUN is high. The bench now holds RUN low for the
+   first 0.5 us, and starts with the supplies and the capacitors at their initial voltages (``uic``).
+   The first version also charged the flying capacitor with the wrong plate at VIN/2, which drew 5 A at the
+   operating point.
+
+Start-up from ``uic``
+   The whole-macro start-up with ``uic`` stopped 20 ps into the run, with every internal node at 0 V against
+   settled supplies. PD is high at time zero, so the sequencer, the phases and every enable have a defined DC
+   state, and the start-up bench begins from its operating point instead.
+
+Power-good comparator
+---------------------
+
+Ramp error
+   With 4/10 loads and an 8/10 output sink the comparator took about 2.5 us to trip, which adds 1.25 mV at the
+   bench's 0.5 mV/us ramp. Loads of 3/7.5 and a 2/5 sink bring it to 1.25 to 1.75 us.
+
+Hysteresis spread
+   2/5 loads doubled the hysteresis mismatch (sigma 2.1 mV) and 20 samples at ss_hot reached 41.6 mV.
+   The 3/7.5 loads with a cross ratio of 1.24 keep the worst sample at 37.6 mV.
+
+Poly resistor sheet
+   res_high_po is about 325 ohm per square in the kit's models, not 2 kohm. The 1 Mohm bias resistor is
+   1000 um long at 0.35 um and must be folded in layout.
+
+Measures on expressions
+   ``meas ... avg v(a)-v(b)`` is an ngspice error that voids the run. The difference is formed with ``let`` first.
+   A ``meas`` named like a figure prints that figure a second time, so measures carry other names.
+
+Sequencer and power-on reset
+----------------------------
+
+Path case in d_cosim
+   ngspice folds the case of paths in model strings, so a ``$ROOT`` path to the Icarus image breaks in a clone
+   whose path has capitals. The cell opens ``sequencer.vvp`` from the run folder, where the deck links it.
+
+Missing image runs on
+   With a missing or garbled image ngspice exits 0 and the outputs stay at 0, and with a missing file it sometimes
+   hangs. The sequencer test fails on the loader's messages, on missing figures and on a time-out.
+
+Model bins at ss
+   pfet_01v8 of w = 0.42 and l = 15 to 20 is rejected by the ss models (negative Pclm). Pairs of l = 10 devices
+   are used.
+
+Detector held low
+   A plain pfet pull-up in the power-on reset detector lost to leakage below 0.5 V, so POR fell while VDD18 was
+   still that low. lvt pull-ups hold it.
+
+Late re-assert (open)
+   On a fast fall of VDD18 the power-on reset asserts 100 to 150 mV below its slow-fall level (1.26 V at tt,
+   0.96 V at ff_hot), because the sense node carries the mirror's capacitance.

@@ -1,0 +1,96 @@
+AROSC sequencer RTL in d_cosim with the power-on reset, release by PD
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/arosc_por.spice
+.include $ROOT/spice/arosc_sequencer.spice
+.param vdd=1.8
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd18 0.5
+cbypass vdd18 0 100n
+
+* clock and power-down
+* The clock starts at 0.5 us so that no sequencer edge meets the PD edge at 2 us.
+vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
+rclock clock_source clock_pin 50
+xclock clock_pin 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__inv_2
+vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rpd pd_source pd 50
+
+* device under test
+xpor vdd18 0 por arosc_por
+xsequencer vdd18 0 clk pd por run disch done en0 en1 en2 en3 en4 en5 en6 en7 arosc_sequencer
+
+* loads
+xreset_load por 0 0 vdd18 vdd18 por_load sky130_fd_sc_hd__inv_2
+xload_run run 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_disch disch 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_done done 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en0 en0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en1 en1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en2 en2 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en3 en3 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en4 en4 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en5 en5 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en6 en6 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xload_en7 en7 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+.control
+set num_threads=1
+save clk pd por run disch done en0 en1 en2 en3 en4 en5 en6 en7 vdd18
+shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
+tran 10n 80u
+
+let threshold = 0.5*v(vdd18)
+meas tran pd_fall when v(pd)=threshold fall=1
+meas tran run_rise when v(run)=threshold rise=1
+meas tran en0_rise when v(en0)=threshold rise=1
+meas tran en1_rise when v(en1)=threshold rise=1
+meas tran en2_rise when v(en2)=threshold rise=1
+meas tran en3_rise when v(en3)=threshold rise=1
+meas tran en4_rise when v(en4)=threshold rise=1
+meas tran en5_rise when v(en5)=threshold rise=1
+meas tran en6_rise when v(en6)=threshold rise=1
+meas tran en7_rise when v(en7)=threshold rise=1
+meas tran done_rise when v(done)=threshold rise=1
+meas tran disch_fall when v(disch)=threshold fall=1
+meas tran disch_reset find v(disch) at=1.9u
+meas tran disch_released min v(disch) from=10u to=80u
+meas tran en_reset max v(en0) from=0.1u to=1.9u
+meas tran por_reset max v(por) from=0.1u to=80u
+
+let pd_us = pd_fall*1e6
+let run_us = run_rise*1e6
+let en0_us = en0_rise*1e6
+let en1_us = en1_rise*1e6
+let en2_us = en2_rise*1e6
+let en3_us = en3_rise*1e6
+let en4_us = en4_rise*1e6
+let en5_us = en5_rise*1e6
+let en6_us = en6_rise*1e6
+let en7_us = en7_rise*1e6
+let done_us = done_rise*1e6
+let disch_fall_us = disch_fall*1e6
+let disch_reset_v = disch_reset
+let disch_released_v = disch_released
+let en_reset_v = en_reset
+let por_max_v = por_reset
+echo "pd_us = $&pd_us"
+echo "run_us = $&run_us"
+echo "en0_us = $&en0_us"
+echo "en1_us = $&en1_us"
+echo "en2_us = $&en2_us"
+echo "en3_us = $&en3_us"
+echo "en4_us = $&en4_us"
+echo "en5_us = $&en5_us"
+echo "en6_us = $&en6_us"
+echo "en7_us = $&en7_us"
+echo "done_us = $&done_us"
+echo "disch_fall_us = $&disch_fall_us"
+echo "disch_reset_v = $&disch_reset_v"
+echo "disch_released_v = $&disch_released_v"
+echo "en_reset_v = $&en_reset_v"
+echo "por_max_v = $&por_max_v"
+.endc
+.end
