@@ -98,7 +98,10 @@ def parse(data, source="raw file"):
     for index, (name, kind) in enumerate(variables):
         key = plain_name(name, kind)
         if dict.__contains__(vectors, key):
-            raise RawFileError(f"{source}: vector {key} appears twice")
+            # ngspice names every branch of a multi-output xspice bridge alike
+            if kind == "voltage":
+                raise RawFileError(f"{source}: vector {key} appears twice")
+            key = f"{key}#{index}"
         vectors[key] = table[:, index]
         vectors.columns[key] = index
     if complex_values and "frequency" in vectors:

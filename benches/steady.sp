@@ -15,6 +15,7 @@ AROSC steady state, all segments on
 .include ../spice/arosc_core.spice
 
 .param iload=0.1
+.param duty=0.5
 
 * supplies
 vsrc vsrc 0 {vin}
@@ -28,7 +29,7 @@ cbyp18 vdd18b 0 100n
 vmeas_vdd18 vdd18b vdd18 0
 
 * clock and controls, 1.8 v through 50 ohm
-vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+vclk clks 0 pulse(0 {vdd} 1u 2n 2n {duty*2u-2n} 2u)
 rclk clks clk 50
 vctl ctls 0 {vdd}
 rctl ctls ctl 50

@@ -11,6 +11,7 @@ AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include ../spice/arosc_inv18.spice
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
+.include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_por.spice
 .include ../spice/arosc_sequencer.spice
 .include ../spice/arosc_pgood_divider.spice
@@ -20,13 +21,12 @@ AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include ../spice/arosc_core.spice
 .include ../spice/arosc.spice
 
-* order 0 ramps vin first, order 1 vdd18 first; the other supply starts 1 us after
+* order 0 ramps vin first, order 1 vdd18 first, the other supply 1 us later
 .param order=0
 .param ramp=10u
 .param vin_at={1u + order*(ramp + 1u)}
 .param vdd_at={1u + (1 - order)*(ramp + 1u)}
 .param stop={2u + 2*ramp + 100u}
-.param max_step={max(20n, ramp/20000)}
 
 * supplies
 vsrc vsrc 0 pwl(0 0 {vin_at} 0 {vin_at + ramp} {vin})
@@ -57,10 +57,14 @@ co coi 0 100n
 rload vout 0 30
 cpgood pgood 0 20f
 
+* parameters as vectors for the control block
+vpar_order par_order 0 {order}
+vpar_ramp par_ramp 0 {ramp}
 vpar_stop par_stop 0 {stop}
 
 .option klu
-.tran 2n {stop} 0 {max_step}
+* a 2 ms ramp gets 100 ns steps between clock edges
+.tran 2n {stop} 0 {max(20n, ramp/20000)}
 
 .control
 set num_threads=1
@@ -76,6 +80,10 @@ let stop = v(par_stop)[0]
 let tend = time[length(time)-1]
 let complete = tend gt 0.999*stop
 let settled_at = tend - 10u
+
+let case_order = v(par_order)[0]
+let case_ramp_us = v(par_ramp)[0]*1e6
+echo "case: order $&case_order, ramp $&case_ramp_us us, stop $&stop s"
 
 let iin_peak = missing
 let vout_end = missing

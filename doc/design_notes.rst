@@ -88,3 +88,14 @@ Detector held low
 Late re-assert (open)
    On a fast fall of VDD18 the power-on reset asserts 100 to 150 mV below its slow-fall level (1.26 V at tt,
    0.96 V at ff_hot), because the sense node carries the mirror's capacitance.
+
+Power-good output stack over its rating
+   The first whole start-up read stress_pct = 105% at tt: the stack node of the 1.8 V NOR that forms PGOOD was
+   kicked to 2.05 V when the fast ``fail`` edge turned off the upper pfet while DONE held the lower one off.
+   The gate order is swapped, so with DONE low the stack node rests at PGOOD (0 V) and is only kicked upward
+   from there.
+
+Repeated vector names
+   ngspice writes every branch of a multi-output XSPICE bridge under the same name, so the raw-file reader
+   refused the first whole-macro file. Repeated current names are kept under an index; a repeated node
+   voltage still fails.

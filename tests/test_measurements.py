@@ -348,3 +348,20 @@ def test_deadtime_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"dead_ns": pytest.approx(3.0, abs=0.01),
                                       "dead_max_ns": pytest.approx(5.0, abs=0.01)}
+
+
+def test_raw_repeated_current_names_load_but_repeated_nodes_fail(tmp_path):
+    body = np.arange(6, dtype="<f8").tobytes()
+    def header(second, kind):
+        return ("Title: t\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
+                f"No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\t{second}\t{kind}\n\t2\t{second}\t{kind}\n"
+                "Binary:\n").encode("ascii")
+    currents = tmp_path / "currents.raw"
+    currents.write_bytes(header("i(a.bridge)", "current") + body)
+    vectors = rawfile.read(currents)
+    assert list(vectors["i(a.bridge)"]) == [1.0, 4.0]
+    assert list(vectors["i(a.bridge)#2"]) == [2.0, 5.0]
+    nodes = tmp_path / "nodes.raw"
+    nodes.write_bytes(header("v(n1)", "voltage") + body)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(nodes)

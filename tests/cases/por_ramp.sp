@@ -1,6 +1,7 @@
 AROSC power-on reset, VDD18 ramp of 10 us up and a slow fall
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/arosc_por_schmitt.spice
 .include $ROOT/spice/arosc_por.spice
 .param vdd=1.8
 

@@ -1,6 +1,7 @@
 AROSC sequencer RTL in d_cosim with the power-on reset, release by PD
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/arosc_por_schmitt.spice
 .include $ROOT/spice/arosc_por.spice
 .include $ROOT/spice/arosc_sequencer.spice
 .param vdd=1.8
