@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/sequencer.mk
+include mk/logic.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 

@@ -5,6 +5,9 @@ AROSC power-down entry and warm wake-up, capacitors precharged, no load
 .include ../spice/arosc_sw_low.spice
 .include ../spice/arosc_drv_high.spice
 .include ../spice/arosc_drv_low.spice
+.include ../spice/arosc_drv_high_pre.spice
+.include ../spice/arosc_drv_low_pre.spice
+.include ../spice/arosc_precharge_comp.spice
 .include ../spice/arosc_level_shifter.spice
 .include ../spice/arosc_phase_gate.spice
 .include ../spice/arosc_vdd18_detect.spice
@@ -18,6 +21,7 @@ AROSC power-down entry and warm wake-up, capacitors precharged, no load
 .include ../spice/arosc_pgood_comp.spice
 .include ../spice/arosc_nonoverlap.spice
 .include ../spice/arosc_slice.spice
+.include ../spice/arosc_slice_first.spice
 .include ../spice/arosc_core.spice
 .include ../spice/arosc.spice
 
@@ -35,7 +39,9 @@ vmeas_vdd18 vdd18b vdd18 0
 * clock, power-down and reference
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clks clk 50
-vpd pds 0 pwl(0 0 10u 0 10.002u {vdd} 60u {vdd} 60.002u 0)
+* The operating point leaves the power-on reset released, so a short pd pulse
+* at the start resets the sequencer before its first run.
+vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 10u 0 10.002u {vdd} 60u {vdd} 60.002u 0)
 rpd pds pd 50
 vvref vrefs 0 0.75
 rvref vrefs vref 1k

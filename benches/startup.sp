@@ -5,6 +5,9 @@ AROSC cold start into 30 ohm, both capacitors empty
 .include ../spice/arosc_sw_low.spice
 .include ../spice/arosc_drv_high.spice
 .include ../spice/arosc_drv_low.spice
+.include ../spice/arosc_drv_high_pre.spice
+.include ../spice/arosc_drv_low_pre.spice
+.include ../spice/arosc_precharge_comp.spice
 .include ../spice/arosc_level_shifter.spice
 .include ../spice/arosc_phase_gate.spice
 .include ../spice/arosc_vdd18_detect.spice
@@ -18,6 +21,7 @@ AROSC cold start into 30 ohm, both capacitors empty
 .include ../spice/arosc_pgood_comp.spice
 .include ../spice/arosc_nonoverlap.spice
 .include ../spice/arosc_slice.spice
+.include ../spice/arosc_slice_first.spice
 .include ../spice/arosc_core.spice
 .include ../spice/arosc.spice
 

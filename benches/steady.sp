@@ -4,6 +4,9 @@ AROSC steady state, all segments on
 .include ../spice/arosc_sw_low.spice
 .include ../spice/arosc_drv_high.spice
 .include ../spice/arosc_drv_low.spice
+.include ../spice/arosc_drv_high_pre.spice
+.include ../spice/arosc_drv_low_pre.spice
+.include ../spice/arosc_precharge_comp.spice
 .include ../spice/arosc_level_shifter.spice
 .include ../spice/arosc_phase_gate.spice
 .include ../spice/arosc_vdd18_detect.spice
@@ -12,6 +15,7 @@ AROSC steady state, all segments on
 .include ../spice/arosc_nonoverlap.spice
 .include ../spice/arosc_discharge.spice
 .include ../spice/arosc_slice.spice
+.include ../spice/arosc_slice_first.spice
 .include ../spice/arosc_core.spice
 
 .param iload=0.1
@@ -38,7 +42,7 @@ rrun runs run 50
 vdis diss 0 0
 rdis diss dis 50
 
-xcore vin vdd18 0 clk run dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
+xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
 
 * flying and output capacitors with their esr
 rcf cft cfi 50m

@@ -99,3 +99,21 @@ Repeated vector names
    ngspice writes every branch of a multi-output XSPICE bridge under the same name, so the raw-file reader
    refused the first whole-macro file. Repeated current names are kept under an index; a repeated node
    voltage still fails.
+
+Cold-start peak at the first enable step
+   The first whole start-up read iin_peak_ma = 750 at tt and 733 at ff_hot, against the 700 mA limit, in the
+   window after EN[1] (VCF was still 0.86 V at that edge). CF gains only about twice CO's charge swing per
+   clock from the series phase, so eight clocks of segment 1 leave most of VIN/2 to the following steps.
+   The sequencer now precharges CF before the phases start: S1 and S4 of segment 1 close (PRE) until a
+   comparator on CFT reports VIN/2, and the comparator itself opens them at the trip, so the sequencer's
+   synchroniser latency cannot overcharge CF (the first version, without that, stopped at 1.74 V). With CF at
+   VIN/2 the enable steps draw little, so the first step is back to four clocks. The same change keeps VOUT
+   from overshooting in the first series phase (1.84 V at tt and 1.90 V at ff_hot before).
+
+1.8 V devices over their rating
+   stress_pct read 102% to 142% in the steady runs. The stack nodes of the clock generator's NOR gates were kicked
+   above VDD18 by the clock edge (by 0.8 V while floating, and by 0.2 V through the series devices above them),
+   and the phase outputs and the level shifters' input inverters were kicked by the Miller charge of the 10 um
+   thick-oxide inputs, whose drains swing VIN. At ff_hot VDD18 is 1.89 V, which leaves 60 mV of rating.
+   The fast input of each NOR is now the narrow device next to the output, with wide devices above it, the
+   phase outputs have a fan-out of 2 and 4 um drivers, and the shifters' input inverters are 4 um.

@@ -1,8 +1,8 @@
 * vdd18 to vin level shifter with both output polarities
 .subckt arosc_level_shifter vin vdd18 gnd in out outb wn=4 wp=10
-* input inverter on vdd18
-xni inb in gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpi inb in vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input inverter on vdd18, 4 um so the miller kick of the thick input pair stays well inside the rating
+xni inb in gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi inb in vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * latch
 * the thick input pair sees only vdd18 of drive at 1.71 v, slow and cold, so it is made 10 times stronger than the long cross-coupled loads

@@ -12,19 +12,26 @@ xp2 runb run vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnor1 vdd18 gnd clkbuf d2 runb q1 arosc_nor3
 xnor2 vdd18 gnd clkb d1 runb q2 arosc_nor3
 
-* delays of about 11 ns rc, set by a poly resistor and a mim capacitor so they move with process far less than gate delay
+* delays of about 9 ns rc, set by a poly resistor and a mim capacitor so they move with process far less than gate delay
 xr1 q1 r1 gnd sky130_fd_pr__res_high_po w=1 l=60
-xc1 r1 gnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc1 r1 gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr2 q2 r2 gnd sky130_fd_pr__res_high_po w=1 l=60
-xc2 r2 gnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2 r2 gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xi1 vdd18 gnd r1 s1 arosc_inv18
 xi2 vdd18 gnd s1 d1 arosc_inv18
 xi3 vdd18 gnd r2 s2 arosc_inv18
 xi4 vdd18 gnd s2 d2 arosc_inv18
 
 * phase outputs to the level shifters
-xi5 vdd18 gnd q1 t1 arosc_inv18
-xi6 vdd18 gnd t1 p1 arosc_inv18
-xi7 vdd18 gnd q2 t2 arosc_inv18
-xi8 vdd18 gnd t2 p2 arosc_inv18
+* a fan-out of 2, 4 um output devices and 50 and 200 fF on the two nodes hold the phase against the
+* miller kick of the shifter input, which swings vin, because the 1.8 v devices have only 60 mv of
+* rating above vdd18 at ff
+xi5 vdd18 gnd q1 t1 arosc_inv18 wn=2 wp=4
+xi6 vdd18 gnd t1 p1 arosc_inv18 wn=4 wp=8
+xi7 vdd18 gnd q2 t2 arosc_inv18 wn=2 wp=4
+xi8 vdd18 gnd t2 p2 arosc_inv18 wn=4 wp=8
+xct1 t1 gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xct2 t2 gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcp1 p1 gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp2 p2 gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

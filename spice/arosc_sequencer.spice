@@ -1,25 +1,26 @@
 * arosc_sequencer: the sequencer RTL in Icarus through d_cosim, with kit output buffers
 
-.subckt arosc_sequencer vdd18 gnd clk pd por run disch done en0 en1 en2 en3 en4 en5 en6 en7
+.subckt arosc_sequencer vdd18 gnd clk pd por charged pre run disch done en0 en1 en2 en3 en4 en5 en6 en7
 
 * input bridges
-ainput [%vd(por gnd) %vd(pd gnd) %vd(clk gnd)] [por_d pd_d clk_d] sequencer_input
+ainput [%vd(por gnd) %vd(pd gnd) %vd(charged gnd) %vd(clk gnd)] [por_d pd_d charged_d clk_d] sequencer_input
 .model sequencer_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * rtl
 * The bit order is that of the cosim top's vectors, most significant first.
 * The image is opened from the run folder, where the deck links it, because
 * ngspice folds the case of paths in model strings.
-arosc [por_d pd_d clk_d] [en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d] sequencer_rtl
+arosc [por_d pd_d charged_d clk_d] [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=300p
 
 * output bridges
-aoutput [en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d]
-+ [en7_a en6_a en5_a en4_a en3_a en2_a en1_a en0_a done_a disch_a run_a] sequencer_output
+aoutput [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d]
++ [pre_a en7_a en6_a en5_a en4_a en3_a en2_a en1_a en0_a done_a disch_a run_a] sequencer_output
 .model sequencer_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p
 
 * output buffers
+xbuf_pre pre_a gnd gnd vdd18 vdd18 pre sky130_fd_sc_hd__buf_2
 xbuf_run run_a gnd gnd vdd18 vdd18 run sky130_fd_sc_hd__buf_2
 xbuf_disch disch_a gnd gnd vdd18 vdd18 disch sky130_fd_sc_hd__buf_2
 xbuf_done done_a gnd gnd vdd18 vdd18 done sky130_fd_sc_hd__buf_2

@@ -82,9 +82,9 @@ def test_enable_times(figures):
     pd_us = figure(figures, "pd_us")
     en_us = [figure(figures, f"en{k}_us") for k in range(8)]
 
-    assert pd_us < en_us[0] <= pd_us + 3 * CLOCK_US
+    assert pd_us < en_us[0] <= pd_us + 4 * CLOCK_US
     assert figure(figures, "run_us") == pytest.approx(en_us[0], abs=TOLERANCE_US)
-    assert en_us[1] - en_us[0] == pytest.approx(8 * CLOCK_US, abs=TOLERANCE_US)
+    assert en_us[1] - en_us[0] == pytest.approx(4 * CLOCK_US, abs=TOLERANCE_US)
     for k in range(2, 8):
         assert en_us[k] - en_us[k - 1] == pytest.approx(4 * CLOCK_US, abs=TOLERANCE_US)
     assert figure(figures, "done_us") == pytest.approx(en_us[7], abs=TOLERANCE_US)
@@ -95,7 +95,7 @@ def test_reset_outputs(figures):
 
     assert figure(figures, "disch_reset_v") > 0.9 * vdd
     assert figure(figures, "en_reset_v") < 0.1 * vdd
-    assert figure(figures, "disch_fall_us") == pytest.approx(figure(figures, "en0_us"), abs=TOLERANCE_US)
+    assert figure(figures, "disch_fall_us") == pytest.approx(figure(figures, "en0_us") - CLOCK_US, abs=TOLERANCE_US)
     assert figure(figures, "disch_released_v") < 0.1 * vdd
     assert figure(figures, "por_max_v") < 0.1 * vdd
 

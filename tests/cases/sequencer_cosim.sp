@@ -21,7 +21,9 @@ rpd pd_source pd 50
 
 * device under test
 xpor vdd18 0 por arosc_por
-xsequencer vdd18 0 clk pd por run disch done en0 en1 en2 en3 en4 en5 en6 en7 arosc_sequencer
+* cf counts as charged at once, so the precharge lasts the comparator synchroniser alone
+xsequencer vdd18 0 clk pd por vdd18 pre run disch done en0 en1 en2 en3 en4 en5 en6 en7 arosc_sequencer
+xload_pre pre 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * loads
 xreset_load por 0 0 vdd18 vdd18 por_load sky130_fd_sc_hd__inv_2

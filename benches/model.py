@@ -1,0 +1,502 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import deadtime  # noqa: E402
+import rawfile  # noqa: E402
+from sizing.converter import rout_closed_form  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "arosc.osdi"
+SPICE = ROOT / "spice"
+TOP = "arosc_core"
+KIT_PREFIX = "sky130_"
+
+# operating point of the comparison and the bench parts
+VIN = 3.0
+LOAD = 0.1
+RATIO = 0.5
+PERIOD = 2e-6
+CF = 2e-6
+CO = 100e-9
+ESR_F = 50e-3
+ESR_O = 50e-3
+
+# run lengths in clock periods, the clock starting at 1 us
+STEADY_PERIODS = 20
+LOADED_PERIODS = 6
+LOADED_MEASURED = 3
+NOLOAD_PERIODS = 7
+NOLOAD_MEASURED = 4
+STEP_AT = 2e-6
+STEP_EDGE = 10e-9
+STEP_STOP = 8e-6
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa", "set numdgt=10"]
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# measurements
+
+def energy_resistance(time, drop, current, mask):
+    """Resistance that dissipates the same energy as the branch over the masked samples."""
+    charge = np.trapezoid(current ** 2 * mask, time)
+    if not charge > 0:
+        raise ModelBenchError("no current flows in the measured window")
+    resistance = float(np.trapezoid(drop * current * mask, time) / charge)
+    if not resistance > 0:
+        raise ModelBenchError(f"branch resistance {resistance!r} ohm is not positive")
+    return resistance
+
+
+def inside(time, intervals, start):
+    mask = np.zeros(time.shape)
+    for begin, finish in intervals:
+        if begin >= start and np.isfinite(finish):
+            mask[(time >= begin) & (time <= finish)] = 1.0
+    if not mask.any():
+        raise ModelBenchError(f"no whole phase after {start * 1e6:g} us")
+    return mask
+
+
+def branch_resistances(vectors, start, esr_fly=ESR_F):
+    """Each switch branch, pin to pin with its wiring, over its own phase after start."""
+    time = np.asarray(vectors["time"].real)
+    vin, vout, cft, cfb = (np.asarray(vectors[name].real) for name in ("vin", "vout", "cft", "cfb"))
+    fly = (cft - np.asarray(vectors["cfi"].real)) / esr_fly
+    phases = deadtime.phase_intervals(vectors, deadtime.find_segments(vectors), 0.5)
+
+    # phase 2 discharges cf, so its current is reversed and cfb sits below ground
+    branches = {"s1": (1, vin - cft, fly), "s3": (1, cfb - vout, fly),
+                "s2": (2, cft - vout, -fly), "s4": (2, -cfb, -fly)}
+    return {name: energy_resistance(time, drop, current, inside(time, phases[phase], start))
+            for name, (phase, drop, current) in branches.items()}
+
+
+def total_resistance(r_s1, r_s2, r_s3, r_s4, esr_fly):
+    """R_T is the mean of phase 1 (S1, S3) and phase 2 (S2, S4), each with ESR_F."""
+    for name, value in (("S1", r_s1), ("S2", r_s2), ("S3", r_s3), ("S4", r_s4), ("ESR_F", esr_fly)):
+        if not (value >= 0 and math.isfinite(value)):
+            raise ModelBenchError(f"resistance of {name} is {value!r}")
+    phase1 = r_s1 + r_s3 + esr_fly
+    phase2 = r_s2 + r_s4 + esr_fly
+    return (phase1 + phase2) / 2, phase1, phase2
+
+
+def dead_time_resistance(rt, cf, co, esr_o, tc, tdead):
+    """Same expression as the Verilog-A model's rdead."""
+    if min(rt, cf, co, tc) <= 0 or esr_o < 0 or tdead < 0 or 2 * tdead >= tc:
+        raise ValueError("R_T, CF, CO and T_C must be positive and the dead time under half a period")
+    ratio = co / cf
+    alpha = esr_o / rt
+    return 2 * tdead / tc * (1 + alpha) * rt + (ratio * tdead + tdead ** 2 / tc) / ((1 + ratio) * co)
+
+
+def output_resistance(vin, vout, current, ratio=RATIO):
+    if not current > 0:
+        raise ModelBenchError(f"load current {current!r} A is not positive")
+    return (ratio * vin - vout) / current
+
+
+def error_pct(model, transistor):
+    if not transistor > 0 or not math.isfinite(model):
+        raise ModelBenchError(f"cannot compare model {model!r} with transistors {transistor!r}")
+    return 100 * abs(model - transistor) / transistor
+
+
+def step_deviation(time, vout, step_at, before=0.5e-6):
+    """Largest departure of vout from its mean over the window just before the step, in V."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.shape != vout.shape or time.size < 2 or not np.all(np.isfinite(vout)):
+        raise ModelBenchError("load step record is empty or garbled")
+    ahead = (time >= step_at - before) & (time < step_at)
+    after = time >= step_at
+    if time[0] > step_at - before or ahead.sum() < 2 or after.sum() < 2:
+        raise ModelBenchError(f"load step record does not span {before * 1e6:g} us either side of {step_at * 1e6:g} us")
+    settled = np.trapezoid(vout[ahead], time[ahead]) / (time[ahead][-1] - time[ahead][0])
+    deviation = float(np.max(np.abs(vout[after] - settled)))
+    if not deviation > 0:
+        raise ModelBenchError("output does not move after the load step")
+    return deviation
+
+
+def mean_dead_time(vectors, start):
+    """Mean gap between the phases at the switch gates, over every edge after start, in s."""
+    segments = deadtime.find_segments(vectors)
+    phases = deadtime.phase_intervals(vectors, segments, 0.5)
+    end = float(vectors["time"].real[-1])
+    found, _ = deadtime.transitions(phases, start, end, 1e-6)
+    directions = {item[:2] for item in found}
+    if directions != {(1, 2), (2, 1)}:
+        raise ModelBenchError(f"dead time needs edges of both directions after {start * 1e6:g} us, found {len(found)}")
+    return float(np.mean([item[4] for item in found])), len(found)
+
+
+def report(*names):
+    return "\n".join([f"let result_{name} = {name}" for name in names] + ["print " + " ".join(f"result_{name}" for name in names)])
+
+
+def results(text, names):
+    """Values that a deck printed as result_NAME."""
+    values = {}
+    for match in re.finditer(r"^result_(\w+) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise ModelBenchError("the deck gave no value for " + ", ".join(missing))
+    return values
+
+
+# netlist
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def defined_cells(text):
+    return {line.split()[1].lower() for line in logical_lines(text)
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def instance_cells(text):
+    cells = []
+    for line in logical_lines(text):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0].lower() == "x":
+            cells.append(words[-1].lower())
+    return cells
+
+
+def levels_above(top, leaves, folder):
+    """Files of every cell from top down that the leaf netlist does not define, top last."""
+    order = []
+    visiting = set()
+
+    def visit(cell):
+        if cell in leaves or cell.startswith(KIT_PREFIX) or cell in order:
+            return
+        if cell in visiting:
+            raise ModelBenchError(f"cell {cell} instantiates itself")
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise ModelBenchError(f"cell {cell} is neither in the bench's cells nor in {folder}")
+        visiting.add(cell)
+        for child in instance_cells(path.read_text()):
+            visit(child)
+        visiting.discard(cell)
+        order.append(cell)
+
+    visit(top)
+    return [Path(folder) / f"{cell}.spice" for cell in order]
+
+
+def core_ports(folder, top=TOP):
+    for line in logical_lines((Path(folder) / f"{top}.spice").read_text()):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == top:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ModelBenchError(f"no .subckt {top} in {folder}")
+
+
+def core_instance(ports):
+    """Core with every enable high, precharge and discharge low, ground on 0."""
+    fixed = {"gnd": "0", "pre": "dis", "disch": "dis"}
+    nodes = []
+    for port in ports:
+        if re.fullmatch(r"en\d+", port):
+            nodes.append("ctl")
+        else:
+            nodes.append(fixed.get(port, port))
+    for needed in ("vin", "vdd18", "clk", "run", "cft", "cfb", "vout"):
+        if needed not in ports:
+            raise ModelBenchError(f"{TOP} has no port {needed}")
+    return f"xcore {' '.join(nodes)} {TOP}"
+
+
+def gate_nodes(folder, top=TOP):
+    segments = [line.split()[0].lower() for line in logical_lines((Path(folder) / f"{top}.spice").read_text())
+                if re.match(r"xseg\w+\s", line, re.IGNORECASE)]
+    if not segments:
+        raise ModelBenchError(f"{top} has no xseg instances")
+    return [f"xcore.{segment}.g{switch}" for segment in segments for switch in (1, 2, 3, 4)]
+
+
+# decks
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        leaves = defined_cells(Path(netlist).read_text())
+        self.levels = levels_above(TOP, leaves, SPICE)
+        self.core = core_instance(core_ports(SPICE))
+        self.gates = gate_nodes(SPICE)
+        (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"osdi '{OSDI}'"]) + "\n")
+
+    def transistor_deck(self, title, body):
+        includes = [f".include {self.header}", f".include {self.netlist}"]
+        includes += [f".include {path}" for path in self.levels]
+        return "\n".join([title] + includes + [self.sources(), self.core, body, ".end", ""])
+
+    def sources(self):
+        return f"""
+* supplies through their source impedance
+vsrc vsrc 0 {VIN}
+rsrc vsrc vinb 20m
+cbyp vinb nbyp 10u
+rbyp nbyp 0 5m
+vmeas_vin vinb vin 0
+vsrc18 vsrc18 0 {self.vdd}
+rsrc18 vsrc18 vdd18b 0.5
+cbyp18 vdd18b 0 100n
+vmeas_vdd18 vdd18b vdd18 0
+
+* controls through 50 ohm
+vctl ctls 0 {self.vdd}
+rctl ctls ctl 50
+vrun runs 0 pwl(0 0 0.5u 0 0.502u {self.vdd})
+rrun runs run 50
+vdis diss 0 0
+rdis diss dis 50
+"""
+
+    def supply_ic(self):
+        return (f".ic v(vinb)={VIN} v(vin)={VIN} v(nbyp)={VIN} "
+                f"v(vdd18b)={self.vdd} v(vdd18)={self.vdd}")
+
+    def run(self, name, deck):
+        (self.folder / f"{name}.sp").write_text(deck)
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        log = process.stdout + process.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if process.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+            tail = "\n".join(log.splitlines()[-15:])
+            raise ModelBenchError(f"ngspice failed on {name}.sp (exit {process.returncode}):\n{tail}")
+        return log
+
+    def switches(self):
+        """Branch resistances and dead time from a few loaded cycles of the core."""
+        # a static test with one phase held on reads s3 about 20% low, because in operation its well
+        # selector leaves the well below the source while both terminals are within a threshold
+        stop = 1e-6 + LOADED_PERIODS * PERIOD
+        start = stop - LOADED_MEASURED * PERIOD
+        measure = "set filetype=binary\nwrite loaded.raw"
+        body = self.converter(LOAD, stop, ["vin", "vout", "cft", "cfb", "cfi"] + self.gates, measure)
+        self.run("loaded", self.transistor_deck("AROSC switches at the full load", body))
+        vectors = rawfile.read(self.folder / "loaded.raw")
+        return branch_resistances(vectors, start), mean_dead_time(vectors, start)
+
+    def converter(self, load, stop, save, measure):
+        saves = " ".join(f"v({node})" for node in save)
+        return f"""
+* clock at 500 khz, 1.8 v through 50 ohm
+vclk clks 0 pulse(0 {self.vdd} 1u 2n 2n {PERIOD / 2 - 2e-9:.6g} {PERIOD})
+rclk clks clk 50
+
+* flying and output capacitors with their esr, and the load
+rcf cft cfi {ESR_F}
+cf cfi cfb {CF}
+rco vout coi {ESR_O}
+co coi 0 {CO}
+iload vout 0 {load}
+
+{self.supply_ic()}
++ v(cft)={VIN - 0.2 * load} v(cfi)={VIN - 0.2 * load} v(cfb)={VIN / 2 - 0.3 * load}
++ v(vout)={VIN / 2 - 0.3 * load} v(coi)={VIN / 2 - 0.3 * load}
+.save {saves} i(vmeas_vin) i(vmeas_vdd18)
+.tran 2n {stop:.6g} 0 5n uic
+
+.control
+run
+{measure}
+.endc
+"""
+
+    def standby(self):
+        stop = 1e-6 + NOLOAD_PERIODS * PERIOD
+        start = stop - NOLOAD_MEASURED * PERIOD
+        measure = f"""meas tran mean_iin avg i(vmeas_vin) from={start:.6g} to={stop:.6g}
+meas tran mean_i18 avg i(vmeas_vdd18) from={start:.6g} to={stop:.6g}
+{report("mean_iin", "mean_i18")}
+"""
+        body = self.converter(0, stop, ["vin", "vout"], measure)
+        log = self.run("noload", self.transistor_deck("AROSC no-load run of the core", body))
+        values = results(log, ("mean_iin", "mean_i18"))
+        return values["mean_iin"], values["mean_i18"]
+
+    def steady(self):
+        stop = STEADY_PERIODS * PERIOD
+        start = stop - STEADY_PERIODS // 2 * PERIOD
+        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
+meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
+{report("mean_vin", "mean_vout")}
+"""
+        body = self.converter(LOAD, stop, ["vin", "vout"], measure)
+        log = self.run("steady", self.transistor_deck("AROSC steady state at the full load", body))
+        values = results(log, ("mean_vin", "mean_vout"))
+        return output_resistance(values["mean_vin"], values["mean_vout"], LOAD), values
+
+    def model_card(self, rt, tdead, istandby, istandby18):
+        return (f".model arosc_avg arosc ratio={RATIO} rt={rt:.6g} cf={CF} co={CO} esr_o={ESR_O} "
+                f"tc={PERIOD} tdead={tdead:.6g} istandby={istandby:.6g} istandby18={istandby18:.6g}")
+
+    def model_sources(self, card):
+        return f"""{card}
+vsrc vsrc 0 {VIN}
+rsrc vsrc vinb 20m
+cbyp vinb nbyp 10u
+rbyp nbyp 0 5m
+vmeas_vin vinb vin 0
+vsrc18 vsrc18 0 {self.vdd}
+rsrc18 vsrc18 vdd18b 0.5
+cbyp18 vdd18b 0 100n
+vmeas_vdd18 vdd18b vdd18 0
+nmodel vin vdd18 vout 0 arosc_avg
+rco vout coi {ESR_O}
+co coi 0 {CO}
+"""
+
+    def model_step(self, card):
+        body = f"""AROSC averaged model, 0 to 100 mA load step
+{self.model_sources(card)}
+iload vout 0 pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + STEP_EDGE:.6g} {LOAD})
+.save v(vin) v(vout)
+.tran 1n {STEP_STOP:.6g}
+.control
+run
+meas tran mean_vin avg v(vin) from={STEP_STOP - 2e-6:.6g} to={STEP_STOP:.6g}
+meas tran mean_vout avg v(vout) from={STEP_STOP - 2e-6:.6g} to={STEP_STOP:.6g}
+{report("mean_vin", "mean_vout")}
+set filetype=binary
+write loadstep.raw
+.endc
+.end
+"""
+        log = self.run("model_step", body)
+        values = results(log, ("mean_vin", "mean_vout"))
+        vectors = rawfile.read(self.folder / "loadstep.raw")
+        deviation = step_deviation(vectors["time"].real, vectors["vout"].real, STEP_AT)
+        return output_resistance(values["mean_vin"], values["mean_vout"], LOAD), deviation
+
+    def model_efficiency(self, card, loads):
+        lines = ["AROSC averaged model, efficiency against load", self.model_sources(card),
+                 "iload vout 0 0", ".control"]
+        for index, load in enumerate(loads):
+            lines += [f"alter iload dc = {load:.6g}", "op",
+                      f"let eff = 100*v(vout)*{load:.6g}/(v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18))",
+                      f"let result_eff{index} = eff", f"print result_eff{index}"]
+        lines += [".endc", ".end", ""]
+        log = self.run("model_efficiency", "\n".join(lines))
+        values = results(log, [f"eff{index}" for index in range(len(loads))])
+        return [values[f"eff{index}"] for index in range(len(loads))]
+
+
+def plot_efficiency(path, loads, efficiency, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.semilogx(np.asarray(loads) * 1e3, efficiency)
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("efficiency (%)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(f"AROSC averaged Verilog-A model, {corner}, VIN {VIN} V", fontsize=9)
+    figure.text(0.01, 0.01, "generated by benches/model.py --efficiency from the model, "
+                "parameters from block runs at the same corner", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, metadata={"Software": "benches/model.py"})
+    plt.close(figure)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelBenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    if not OSDI.is_file():
+        raise ModelBenchError(f"{OSDI.relative_to(ROOT)} is missing, run make build")
+    return {name: os.environ[name] for name in names}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="averaged model against the transistors at one corner")
+    parser.add_argument("--efficiency", type=Path, help="write the model's efficiency from 1 to 100 mA to this PNG "
+                        "and skip the transistor comparison")
+    options = parser.parse_args(arguments)
+
+    try:
+        settings = environment()
+        bench = Bench(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                      float(settings["SIGNOFF_VDD"]))
+
+        # switches in operation at the full load, then the no-load currents
+        switches, (tdead, edges) = bench.switches()
+        rt, phase1, phase2 = total_resistance(switches["s1"], switches["s2"], switches["s3"], switches["s4"], ESR_F)
+        istandby, istandby18 = bench.standby()
+
+        # closed form with the dead-time term
+        closed = rout_closed_form(rt, CF, CO, ESR_O, PERIOD)
+        rdead = dead_time_resistance(rt, CF, CO, ESR_O, PERIOD, tdead)
+        card = bench.model_card(rt, tdead, istandby, istandby18)
+
+        for name in ("s1", "s2", "s3", "s4"):
+            print(f"r_{name}_ohm = {switches[name]:.5f}")
+        print(f"rt_ohm = {rt:.5f}")
+        print(f"dead_mean_ns = {tdead * 1e9:.3f}")
+        print(f"istandby_ma = {istandby * 1e3:.4f}")
+        print(f"istandby18_ua = {istandby18 * 1e6:.3f}")
+        print(f"rout_closed_ohm = {closed + rdead:.5f}")
+        print(f"phase resistances {phase1:.5f} and {phase2:.5f} ohm, "
+              f"dead-time term {rdead * 1e3:.2f} mohm from {edges} edges")
+
+        if options.efficiency:
+            loads = np.geomspace(1e-3, LOAD, 25)
+            efficiency = bench.model_efficiency(card, loads)
+            plot_efficiency(options.efficiency, loads, efficiency, settings["SIGNOFF_CORNER"])
+            for load, value in zip(loads, efficiency):
+                print(f"model efficiency {value:.2f} % at {load * 1e3:.2f} mA")
+            return 0
+
+        rout_model, deviation = bench.model_step(card)
+        if abs(rout_model - (closed + rdead)) > 1e-3 * (closed + rdead):
+            raise ModelBenchError(f"the compiled model gives {rout_model:.5f} ohm against "
+                                  f"{closed + rdead:.5f} ohm from the closed form")
+        rout_transistor, steady = bench.steady()
+        print(f"rout_model_ohm = {rout_model:.5f}")
+        print(f"rout_transistor_ohm = {rout_transistor:.5f}")
+        print(f"rout_error_pct = {error_pct(rout_model, rout_transistor):.3f}")
+        print(f"loadstep_mv = {deviation * 1e3:.3f}")
+        print(f"transistor steady state: vin {steady['mean_vin']:.5f} V, vout {steady['mean_vout']:.5f} V at {LOAD * 1e3:g} mA")
+    except (ModelBenchError, ValueError, OSError, KeyError,
+            deadtime.DeadTimeError, rawfile.RawFileError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

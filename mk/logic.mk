@@ -1,0 +1,7 @@
+.PHONY: logic flow
+
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
