@@ -4,10 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/sequencer.mk
 include mk/logic.mk
+include mk/model.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 
-all build: sequencer
+all build: sequencer model
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -117,3 +117,34 @@ Cold-start peak at the first enable step
    thick-oxide inputs, whose drains swing VIN. At ff_hot VDD18 is 1.89 V, which leaves 60 mV of rating.
    The fast input of each NOR is now the narrow device next to the output, with wide devices above it, the
    phase outputs have a fan-out of 2 and 4 um drivers, and the shifters' input inverters are 4 um.
+
+Averaged model
+--------------
+
+Static switch resistance read low
+   With one phase held on, S3 read 0.109 ohm at tt, against 0.127 to 0.139 ohm in operation, where it falls
+   through phase 1. The model then missed the transistor output resistance by 7.8% at tt and 10.06% at ss_cold.
+   The likely cause, not confirmed by probing the well, is body effect: while both terminals of S3 sit within a
+   threshold of each other, the well selector leaves the well below the source. The model bench now takes each
+   branch resistance pin to pin, wiring included, over each phase's gate-on intervals of loaded cycles, weighted
+   by energy. The error is 3.0% to 3.4% at the four corners.
+
+Load step read 0 mV
+   Measures named ``vin`` and ``vout`` shadowed the node vectors of the written raw file, so the step read flat
+   and passed. The measures are renamed, and a flat record now fails the bench.
+
+Six printed digits
+   ``echo $&x`` prints six significant digits, which hid the 0.1% check between the compiled model and the
+   closed form. Figures are printed with ``numdgt=10``.
+
+Sequencer bench
+---------------
+
+Falling-edge mutant passed
+   The testbench first sampled at the falling clock edge in the same time step as the design, so a register moved
+   to the wrong edge still read the old value. Checks now sample an eighth of a period after each edge.
+
+Outputs X at time zero
+   A reset input initialised in its declaration makes no edge, so the asynchronous reset never fires and the
+   outputs stay X until the first clock edge. The reset testbench drives its inputs from an initial block, as a
+   real driver would.

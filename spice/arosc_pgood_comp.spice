@@ -28,10 +28,13 @@ xgoodoff good dischh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.
 * 1.8 v level, thick oxide because its gate sees vin
 xlevelp fail good vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xleveln fail good gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 128 ff keeps the miller kick of the 3 v swing at good off the 1.8 v gates that fail drives
+xcfail fail gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * pgood = done and not fail
 xdoneinvp donen done vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoneinvn donen done gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcdonen donen gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ holds donen inside the rating against the sharp done edge
 * donen on top: with done low the stack node then sits at pgood, and the fast fail edge cannot kick it above vdd18
 xnorp1 norstack donen vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice the inverter
 xnorp2 pgood fail norstack vdd18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
