@@ -32,7 +32,7 @@ startup-tt: build
 	signoff sim signoff/arosc.toml startup --corner tt
 
 supplies: build
-	signoff sim benches/supplies.toml supplies --corner tt
+	signoff sim benches/supplies.toml supplies --corner tt --at order=0,1 --at ramp=10u,100u -j 2 --out build/supplies
 
 sizing:
 	$(PYTHON) -m sizing.sweep --work build/sizing

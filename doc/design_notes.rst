@@ -148,3 +148,28 @@ Outputs X at time zero
    A reset input initialised in its declaration makes no edge, so the asynchronous reset never fires and the
    outputs stay X until the first clock edge. The reset testbench drives its inputs from an initial block, as a
    real driver would.
+
+Power-down and supplies
+-----------------------
+
+Power-good output kicked below ground
+   The first power-down runs read stress_pct = 105% at tt and ff_hot: when PD rises, DISCH pulls the comparator's
+   VIN-domain output from 3 V to 0 in about 0.2 ns, and the gate-drain charge of the thick-oxide inverter that turns
+   it into a 1.8 V level pulled its output to -0.27 V. A 128 fF MIM capacitor on that node, and 50 fF on DONE, its
+   inverse and RUN (estimated route loads), hold those nodes inside the 1.8 V rating.
+
+Start from an operating point with PD low
+   A power-down bench that starts from its operating point with PD low leaves the power-on reset released, so the
+   sequencer RTL never resets and every enable rises together. The bench holds PD high for the first 0.5 us.
+
+VDD18 first with PD low (open)
+   With PD held low and VDD18 ramped before VIN, the sequencer leaves reset on the power-on reset alone, and the
+   precharge comparator reads "charged" while VIN is still near 0 V. At tt the first enable step then drew 1.01 A
+   (10 us VIN ramp) and 0.85 A (100 us ramp), and VOUT reached 1.93 V. The port table requires VIN to be valid
+   before PD falls, which these cases break on purpose. A VIN-valid input into the sequencer's reset is the fix
+   and is listed in signoff/pending.
+
+Precharge comparator chatter (open)
+   With a 10 us VIN ramp the precharge comparator, which has no hysteresis, toggled 228 times between 33.4 and
+   39.0 us while CF sat at VIN/2, switching segment 1 of S1 and S4 on and off until EN[0] rose. CF stays at VIN/2
+   and no limit is broken, but the comparator should get hysteresis.

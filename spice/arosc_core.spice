@@ -2,6 +2,8 @@
 .subckt arosc_core vin vdd18 gnd clk run pre charged disch en0 en1 en2 en3 en4 en5 en6 en7 cft cfb vout clkbuf dischh
 
 * clock and phases
+* 50 ff of route on run keeps the sequencer buffer's miller bump inside the 1.8 v rating
+xcrun run gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xclock vdd18 gnd clk run ck1 ck2 clkbuf arosc_nonoverlap
 xls_p1 vin vdd18 gnd ck1 p1h p1hb arosc_level_shifter
 xls_p2 vin vdd18 gnd ck2 p2h p2hb arosc_level_shifter

@@ -35,6 +35,7 @@ xcfail fail gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xdoneinvp donen done vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdoneinvn donen done gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcdonen donen gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ holds donen inside the rating against the sharp done edge
+xcdone done gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ route load on done, for the same reason
 * donen on top: with done low the stack node then sits at pgood, and the fast fail edge cannot kick it above vdd18
 xnorp1 norstack donen vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice the inverter
 xnorp2 pgood fail norstack vdd18 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94

@@ -39,7 +39,22 @@ before, which bounds the inrush of a cold start.
 
 ## Results
 
+Every figure below is from transistor-level schematic simulation in ngspice (no layout is drawn yet), with the
+leaf blocks as listed in signoff/arosc.toml and the benches in benches/. The table is signoff's own spec table
+(build/signoff/arosc/spec/table.md) of the run named under it; "worst" is the worst corner.
+
 RESULTS_TABLE
+
+Typical-corner figures of the same run that the table does not show:
+
+TYPICAL_TABLE
+
+The averaged Verilog-A model's efficiency against load at tt, VIN 3.0 V, from the model with parameters taken from
+block runs at that corner (`make model-efficiency`):
+
+![model efficiency](doc/model_efficiency.png)
+
+Items not yet built or not yet met are listed in signoff/pending, which CI prints.
 
 ## Tools
 
