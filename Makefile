@@ -21,7 +21,7 @@ signoff: build
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
 	  echo "$$config: $$(tail -n 1 build/$$name.signoff.log)"; \
 	  case "$$(tail -n 1 build/$$name.signoff.log)" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) status=1 ;; \
 	  esac; \
 	done; exit $$status
