@@ -107,8 +107,9 @@ the extracted segment.
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3.11 with numpy and pytest, and `signoff`, the sign-off
-command installed on the project's machines. `signoff run` judges every row of the specification; only a run
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, OpenVAF, OpenROAD with OpenROAD-flow-scripts
+($FLOW_HOME), the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy and pytest, and `signoff`, the sign-off
+command installed on the project's machines. matplotlib is needed only to redraw the efficiency plot. `signoff run` judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
