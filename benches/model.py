@@ -261,9 +261,8 @@ class Bench:
         includes += [f".include {path}" for path in self.levels]
         return "\n".join([title] + includes + [self.sources(), self.core, body, ".end", ""])
 
-    def sources(self):
-        return f"""
-* supplies through their source impedance
+    def supplies(self):
+        return f"""* supplies through their source impedance
 vsrc vsrc 0 {VIN}
 rsrc vsrc vinb 20m
 cbyp vinb nbyp 10u
@@ -273,7 +272,11 @@ vsrc18 vsrc18 0 {self.vdd}
 rsrc18 vsrc18 vdd18b 0.5
 cbyp18 vdd18b 0 100n
 vmeas_vdd18 vdd18b vdd18 0
+"""
 
+    def sources(self):
+        return f"""
+{self.supplies()}
 * controls through 50 ohm
 vctl ctls 0 {self.vdd}
 rctl ctls ctl 50
@@ -365,16 +368,7 @@ meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
 
     def model_sources(self, card):
         return f"""{card}
-vsrc vsrc 0 {VIN}
-rsrc vsrc vinb 20m
-cbyp vinb nbyp 10u
-rbyp nbyp 0 5m
-vmeas_vin vinb vin 0
-vsrc18 vsrc18 0 {self.vdd}
-rsrc18 vsrc18 vdd18b 0.5
-cbyp18 vdd18b 0 100n
-vmeas_vdd18 vdd18b vdd18 0
-nmodel vin vdd18 vout 0 arosc_avg
+{self.supplies()}nmodel vin vdd18 vout 0 arosc_avg
 rco vout coi {ESR_O}
 co coi 0 {CO}
 """
