@@ -15,6 +15,7 @@ AROSC cold start into 30 ohm, both capacitors empty
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
 .include ../spice/arosc_por_schmitt.spice
+.include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
 .include ../spice/arosc_sequencer.spice
 .include ../spice/arosc_pgood_divider.spice

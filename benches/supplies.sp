@@ -15,6 +15,7 @@ AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
 .include ../spice/arosc_por_schmitt.spice
+.include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
 .include ../spice/arosc_sequencer.spice
 .include ../spice/arosc_pgood_divider.spice
@@ -90,17 +91,36 @@ let case_ramp_us = v(par_ramp)[0]*1e6
 echo "case: order $&case_order, ramp $&case_ramp_us us, stop $&stop s"
 
 let iin_peak = missing
+let vout_peak = missing
 let vout_end = missing
 meas tran iin_peak max i(vmeas_vin) from=0 to=$&tend
+meas tran vout_peak max v(vout) from=0 to=$&tend
 meas tran vout_end avg v(vout) from=$&settled_at to=$&tend
+
+* reset release and vin at that time
+let half = 0.5*v(vdd18)[length(time)-1]
+let release = missing
+let vin_release = missing
+meas tran release when v(xdut.por)=$&half fall=1
+if release gt missing
+  meas tran vin_release find v(vin) at=$&release
+end
 
 if complete
   if iin_peak gt missing
     let iin_peak_ma = iin_peak*1000
     echo "iin_peak_ma = $&iin_peak_ma"
   end
+  if vout_peak gt missing
+    echo "vout_peak_v = $&vout_peak"
+  end
   if vout_end gt missing
     echo "vout_end_v = $&vout_end"
+  end
+  if vin_release gt missing
+    let por_release_us = release*1e6
+    echo "por_release_us = $&por_release_us"
+    echo "vin_at_release_v = $&vin_release"
   end
 else
   echo "error: the transient stopped at $&tend s"

@@ -7,7 +7,7 @@ xcrun run gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xclock vdd18 gnd clk run ck1 ck2 clkbuf arosc_nonoverlap
 xls_p1 vin vdd18 gnd ck1 p1h p1hb arosc_level_shifter
 xls_p2 vin vdd18 gnd ck2 p2h p2hb arosc_level_shifter
-xdetect vin vdd18 gnd okb arosc_vdd18_detect
+xdetect vin vdd18 gnd dischhb okb arosc_vdd18_detect
 xgate1 vin gnd p1hb okb p1l p1bl arosc_phase_gate
 xgate2 vin gnd p2hb okb p2l p2bl arosc_phase_gate
 

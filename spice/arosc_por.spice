@@ -1,6 +1,6 @@
-* arosc_por: power-on reset on vdd18
+* arosc_por: power-on reset on vdd18, held while vin is below its valid level
 
-.subckt arosc_por vdd18 gnd por
+.subckt arosc_por vin vdd18 gnd por
 
 * level detector
 * The sense stack conducts above one pfet and one nfet threshold, and xmnd
@@ -27,12 +27,16 @@ xmnhs hyst ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * schmitt trigger, det to ready
 xst1 det ready vdd18 gnd arosc_por_schmitt
 
+* vin valid
+xvin vin vdd18 gnd vinlow arosc_vin_detect
+
 * release delay
 xmpi notready ready vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmni notready ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xrd ready delay gnd sky130_fd_pr__res_high_po w=0.35 l=300 $ about 280 kohm
 xcd delay gnd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pf, 3 us with xrd
 xmnc delay notready gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties xcd in about 10 ns
+xmnv delay vinlow gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds delay near 15 mv against xrd
 
 * schmitt trigger, delay to por
 xst2 delay por vdd18 gnd arosc_por_schmitt

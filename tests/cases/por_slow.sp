@@ -2,16 +2,18 @@ AROSC power-on reset, VDD18 ramp of 2 ms up and a slow fall
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/arosc_por_schmitt.spice
+.include $ROOT/spice/arosc_vin_detect.spice
 .include $ROOT/spice/arosc_por.spice
 .param vdd=1.8
 
-* supply
+* supplies
 vsupply supply 0 pwl(0 0 2m {vdd} 2.1m {vdd} 3.1m {0.5*vdd})
 rsupply supply vdd18 0.5
 cbypass vdd18 0 100n
+vinput vin 0 3.0
 
 * device under test, loaded by a reset gate input
-xpor vdd18 0 por arosc_por
+xpor vin vdd18 0 por arosc_por
 xreset_load por 0 0 vdd18 vdd18 por_load sky130_fd_sc_hd__inv_2
 
 .control

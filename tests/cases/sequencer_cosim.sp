@@ -2,14 +2,16 @@ AROSC sequencer RTL in d_cosim with the power-on reset, release by PD
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/arosc_por_schmitt.spice
+.include $ROOT/spice/arosc_vin_detect.spice
 .include $ROOT/spice/arosc_por.spice
 .include $ROOT/spice/arosc_sequencer.spice
 .param vdd=1.8
 
-* supply
+* supplies
 vsupply supply 0 {vdd}
 rsupply supply vdd18 0.5
 cbypass vdd18 0 100n
+vinput vin 0 3.0
 
 * clock and power-down
 * The clock starts at 0.5 us so that no sequencer edge meets the PD edge at 2 us.
@@ -20,7 +22,7 @@ vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rpd pd_source pd 50
 
 * device under test
-xpor vdd18 0 por arosc_por
+xpor vin vdd18 0 por arosc_por
 * cf counts as charged at once, so the precharge lasts the comparator synchroniser alone
 xsequencer vdd18 0 clk pd por vdd18 pre run disch done en0 en1 en2 en3 en4 en5 en6 en7 arosc_sequencer
 xload_pre pre 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

@@ -9,6 +9,8 @@ in phase 1 S1 and S3 place CF in series with the output, in phase 2 S2 and S4 pl
 ```
  CLK --> non-overlap clock (VDD18) --> level shifters --> gated, tapered drivers (VIN) --> S1..S4, 8 segments each
  PD, POR --> sequencer RTL (VDD18) --> RUN, EN[7:0], DISCH, DONE --> level shifters, clock, discharge, PGOOD
+ VDD18 --> replica level shifter (VIN) --> OKB, both phases off while VDD18 is too low for the shifters
+ VIN, VDD18 --> VIN-valid and VDD18 level detectors --> POR
  VOUT --> res_high_po divider --> comparator (VIN) <-- VREF,  AND DONE --> PGOOD
 
         VIN --S1-- CFT ===CF=== CFB --S4-- GND
@@ -100,10 +102,20 @@ block runs at that corner (`make model-efficiency`):
 
 ![model efficiency](doc/model_efficiency.png)
 
-SIGNOFF PASS of that run covers the rows above only. The drawn middle-switch segment with its configuration of
-kind analog, the four planted faults, and two open cases of the design review are not built yet; they are
-listed in signoff/pending, which CI prints, and the output-resistance row is met on the schematic, not yet with
-the extracted segment.
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The row that it names must
+pass on the design and fail on the copy.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| fault_logic_sequencer | the soft-start step compare loses its "- 1", so EN[2] to EN[7] come 5 clocks apart | logic_bench |
+| fault_circuit_dead_time | the non-overlap clock's delay inverters take the NOR outputs ahead of the RC delay | nonoverlap |
+| fault_circuit_model | the discharge switch takes the inverted DISCH, so it loads VOUT while the converter runs (the model bench at tt read a standby current of 14.1 mA against 0.93 mA, schematic) | noload_current |
+
+The drawn middle-switch segment with its configuration of kind analog, and the planted layout fault that needs
+it, are not built yet. They are listed in signoff/pending, which CI prints, and the output-resistance row is met
+on the schematic, not yet with the extracted segment.
 
 ## Tools
 
