@@ -1,4 +1,4 @@
-AROSC vdd18 detector against a level shifter, vdd18 ramped up and down at 10 mV/us
+AROSC vdd18 detector against a level shifter, vdd18 ramped up to the corner level and down in 190 us
 .include ../spice/arosc_level_shifter.spice
 .include ../spice/arosc_vdd18_detect.spice
 .param vin=3.0
@@ -6,7 +6,7 @@ AROSC vdd18 detector against a level shifter, vdd18 ramped up and down at 10 mV/
 * supplies
 vsrc vsrc 0 {vin}
 rsrc vsrc vin 20m
-vsrc18 vsrc18 0 pwl(0 0 5u 0 195u 1.9 215u 1.9 405u 0)
+vsrc18 vsrc18 0 pwl(0 0 5u 0 195u {vdd} 215u {vdd} 405u 0)
 rsrc18 vsrc18 vdd18 0.5
 
 * shifter held in its wrong state with the input high, so it flips where its input wins the fight
