@@ -52,7 +52,8 @@ Start-up bench past its time-out
    does not name the row. The cold-start bench had taken 23 to 24 minutes at tt and ff_hot on 8 loaded cores
    against its 30-minute time-out, and two runs at tt here, one with the previous deck and one saving no
    device-internal nodes, were both stopped at 30 minutes. The whole-macro benches now have time-outs of 60
-   minutes (startup, powerdown) and 40 minutes (steady). Saving no device-internal nodes
+   minutes (startup, powerdown) and 40 minutes (steady). In the next CI run here the cold start took 25.8 minutes
+   at tt and 26.4 minutes at ff_hot, and the whole ``.ci/run`` took 30 minutes. Saving no device-internal nodes
    (``.save nointernals``) did not shorten the run, and it also dropped the standard cells' inner nets
    (a_27_47#), which the stress measurement needs, so the benches save every node as before.
 

@@ -42,35 +42,37 @@ before, which bounds the inrush of a cold start.
 ## Results
 
 Every figure below is from transistor-level schematic simulation in ngspice (no layout is drawn yet), with the
-leaf blocks as listed in signoff/arosc.toml and the benches in benches/. The table is signoff's own spec table (build/signoff/arosc/spec/table.md) from the `.ci/run` of 2026-12-20 on
-a clean clone of main, where `signoff run signoff/arosc.toml` met 28 of 28 rows in 25 minutes on 8 cores.
+leaf blocks as listed in signoff/arosc.toml and the benches in benches/. The table is signoff's own spec table (build/signoff/arosc/spec/table.md) from the `.ci/run` of 2026-12-21 on
+a clean clone of main, where `signoff run signoff/arosc.toml` met 34 of 34 rows and caught 3 of 3 planted faults,
+and the whole `.ci/run` took 30 minutes on 8 cores.
 "Worst" is the worst corner and "Where" names it. The corners are tt (1.8 V, 3.0 V, 27 C), ss_cold (1.71 V,
 2.5 V, -20 C), ss_hot (1.71 V, 2.5 V, 85 C) and ff_hot (1.89 V, 3.0 V, 85 C). The rows from "highest Vout in a
-cold start" down are the project's own, added after the second review of the plan (doc/design_review.rst).
+cold start" down are the project's own, added after the second review of the plan (doc/design_review.rst), with
+the rows of the VDD18 detector and the VIN-valid detector that guard its cases 2 and 3.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vout/Vin after start-up into 30 ohm, typical (transistors) | at least 0.48, at most 0.5 | 0.49481 |  | tt | 0.49481 | 0.49481 | met on the schematic |
 | Vout/Vin after start-up into 30 ohm (transistors) | at least 0.48, at most 0.5 | 0.49481 |  | tt | 0.49171 | 0.49481 | met on the schematic |
 | cold start into 30 ohm to within 2% of final Vout (transistors) | at most 80 | 78.017 | us | ss_hot | 64.013 | 78.017 | met on the schematic |
-| peak input current during cold start (transistors) | at most 700 | 457.88 | mA | tt | 288.28 | 457.88 | met on the schematic |
+| peak input current during cold start (transistors) | at most 700 | 458.03 | mA | tt | 288.46 | 458.03 | met on the schematic |
 | worst device voltage over its rating, cold start with both capacitors empty (transistors) | at most 100 | 99.89 | % | ff_hot | 91.42 | 99.89 | met on the schematic |
-| Vout 50 us after power-down, no load (transistors) | at most 50 | 0.042194 | mV | ss_hot | 0.0085589 | 0.042194 | met on the schematic |
-| largest turn-on gate voltage of any power switch in power-down (transistors) | at most 100 | 0.010557 | mV | tt | 0.00715 | 0.010557 | met on the schematic |
-| power-down input current, 85 C, fast (transistors) | at most 5 | 3.0246 | uA | ff_hot | 3.0246 | 3.0246 | met on the schematic |
-| worst device voltage over its rating, power-down entry and warm wake-up (transistors) | at most 100 | 99.89 | % | ff_hot | 91.58 | 99.89 | met on the schematic |
-| output resistance at 100 mA, Vin 3.0 V (transistors; extracted segment once drawn) | at most 0.8 | 0.38449 | ohm | ss_hot iload=0.1 vin=3.0 | 0.30687 | 0.38449 | met on the schematic |
-| efficiency at 100 mA, Vin 3.0 V (transistors) | at least 90 | 96.59 | % | ss_hot iload=0.1 vin=3.0 | 96.59 | 97.2 | met on the schematic |
-| efficiency at 10 mA, Vin 3.0 V (transistors) | at least 75 | 87.569 | % | ss_hot iload=0.01 vin=3.0 | 87.569 | 88.382 | met on the schematic |
-| Vout ripple peak-to-peak at 100 mA (transistors) | at most 90 | 73.357 | mV | ss_cold iload=0.1 vin=3.0 | 65.467 | 73.357 | met on the schematic |
-| worst device voltage over its rating at 100 mA (transistors) | at most 100 | 99.41 | % | ff_hot iload=0.1 vin=3.0 | 89.79 | 99.41 | met on the schematic |
-| no-load input current, Vin 3.0 V, 27 C (transistors) | at most 1.2 | 0.68637 | mA | tt iload=0 vin=3.0 | 0.68637 | 0.68637 | met on the schematic |
-| efficiency at 100 mA, Vin 3.0 V, typical (transistors, stretch) | at least 94 | 97.119 | % | tt iload=0.1 vin=3.0 | 97.119 | 97.119 | met on the schematic (stretch) |
+| Vout 50 us after power-down, no load (transistors) | at most 50 | 0.042194 | mV | ss_hot | 0.0085594 | 0.042194 | met on the schematic |
+| largest turn-on gate voltage of any power switch in power-down (transistors) | at most 100 | 0.010556 | mV | tt | 0.0071494 | 0.010556 | met on the schematic |
+| power-down input current, 85 C, fast (transistors) | at most 5 | 3.2757 | uA | ff_hot | 3.2757 | 3.2757 | met on the schematic |
+| worst device voltage over its rating, power-down entry and warm wake-up (transistors) | at most 100 | 99.89 | % | ff_hot | 91.5 | 99.89 | met on the schematic |
+| output resistance at 100 mA, Vin 3.0 V (transistors; extracted segment once drawn) | at most 0.8 | 0.38449 | ohm | ss_hot iload=0.1 vin=3.0 | 0.30688 | 0.38449 | met on the schematic |
+| efficiency at 100 mA, Vin 3.0 V (transistors) | at least 90 | 96.542 | % | ss_hot iload=0.1 vin=3.0 | 96.542 | 97.143 | met on the schematic |
+| efficiency at 10 mA, Vin 3.0 V (transistors) | at least 75 | 87.187 | % | ss_hot iload=0.01 vin=3.0 | 87.187 | 87.909 | met on the schematic |
+| Vout ripple peak-to-peak at 100 mA (transistors) | at most 90 | 73.316 | mV | ss_cold iload=0.1 vin=3.0 | 65.462 | 73.316 | met on the schematic |
+| worst device voltage over its rating at 100 mA (transistors) | at most 100 | 99.4 | % | ff_hot iload=0.1 vin=3.0 | 89.84 | 99.4 | met on the schematic |
+| no-load input current, Vin 3.0 V, 27 C (transistors) | at most 1.2 | 0.71724 | mA | tt iload=0 vin=3.0 | 0.71724 | 0.71724 | met on the schematic |
+| efficiency at 100 mA, Vin 3.0 V, typical (transistors, stretch) | at least 94 | 97.06 | % | tt iload=0.1 vin=3.0 | 97.06 | 97.06 | met on the schematic (stretch) |
 | least gap between one phase's switches turning off and the other's turning on (transistors) | at least 1 | 1.89 | ns | ff_hot | 1.89 | 7.362 | met on the schematic |
 | power-good rising threshold on Vout (transistors) | at least 1.067, at most 1.133 | 1.1026 | V | ss_hot | 1.0989 | 1.1026 | met on the schematic |
 | power-good rising threshold on Vout, 20 mismatch samples (transistors) | at least 1.067, at most 1.133 | 1.094 | V | tt sample 15 | 1.094 | 1.1046 | met on the schematic |
 | power-good hysteresis on Vout (transistors) | at least 20, at most 40 | 34.197 | mV | ss_hot | 26.881 | 34.197 | met on the schematic |
-| output resistance, model against transistors at the same corner | at most 10 | 3.413 | % | ss_cold | 3.005 | 3.413 | met on the schematic |
+| output resistance, model against transistors at the same corner | at most 10 | 3.41 | % | ss_cold | 3.005 | 3.41 | met on the schematic |
 | Vout deviation on a 0 to 100 mA load step (model, stretch) | at most 100 | 37.775 | mV | ss_hot | 30.141 | 37.775 | met on the schematic (stretch) |
 | self-checking sequencer bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -78,8 +80,14 @@ cold start" down are the project's own, added after the second review of the pla
 | worst hold slack, slow and fast corners, 5% derate (routed sequencer) | at least 0 | 0.209 | ns | tt | 0.209 | 0.209 | met |
 | router violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | highest Vout in a cold start into 30 ohm, against the 1.95 V rating of 1.8 V devices on Vout (transistors) | at most 1.95 | 1.521 | V | tt | 1.24 | 1.521 | met on the schematic |
-| Vout ripple at 100 mA with CLK at its 49% and 51% duty-cycle limits (transistors) | at most 90 | 87.167 | mV | ss_cold duty=0.49 iload=0.1 vin=2.5 | 62.651 | 87.167 | met on the schematic |
-| greatest gap between one phase's switches turning off and the other's turning on (transistors) | at most 15 | 8.934 | ns | ss_cold | 3.674 | 8.934 | met on the schematic |
+| Vout ripple at 100 mA with CLK at its 49% and 51% duty-cycle limits (transistors) | at most 90 | 87.131 | mV | ss_cold duty=0.49 iload=0.1 vin=2.5 | 62.652 | 87.131 | met on the schematic |
+| greatest gap between one phase's switches turning off and the other's turning on (transistors) | at most 15 | 8.956 | ns | ss_cold | 3.674 | 8.956 | met on the schematic |
+| VDD18 at which the VIN-domain detector releases the phases, below the lowest VDD18 (transistors) | at most 1.71 | 1.3343 | V | ss_cold vin=3.0 | 1.0629 | 1.3343 | met on the schematic |
+| detector release and assert levels above the VDD18 at which a level shifter's input flips its latch (transistors) | at least 0 | 238.72 | mV | ss_cold vin=2.5 | 238.72 | 414.76 | met on the schematic |
+| detector margin over the level shifter, 20 mismatch samples (transistors) | at least 0 | 339.93 | mV | tt vin=3.0 sample 2 | 339.93 | 372.7 | met on the schematic |
+| lowest OKB of a detector held in reset, which keeps both phases low (transistors) | at least 2 | 2.5 | V | ss_hot vin=2.5 | 2.5 | 3 | met on the schematic |
+| VIN at which the VIN-valid detector releases the power-on reset, below the lowest VIN (transistors) | at most 2.5 | 2.1634 | V | ss_cold | 1.7414 | 2.1634 | met on the schematic |
+| VIN-low output with VIN at 0 V and VDD18 up, which holds the power-on reset (transistors) | at least 1.5 | 1.71 | V | ss_cold | 1.71 | 1.89 | met on the schematic |
 
 Typical-corner figures of the same run, schematic:
 
@@ -87,14 +95,16 @@ Typical-corner figures of the same run, schematic:
 |---|---|---|
 | R_OUT, VIN 3.0 V, 100 mA | 0.314 ohm | steady |
 | R_OUT, VIN 2.5 V, 100 mA | 0.402 ohm | steady |
-| efficiency at 100 mA and at 10 mA, VIN 3.0 V | 97.1% and 88.2% | steady |
+| efficiency at 100 mA and at 10 mA, VIN 3.0 V | 97.1% and 87.7% | steady |
 | ripple at 100 mA, VIN 3.0 V | 70.0 mV | steady |
-| no-load input current, VIN plus VDD18 | 0.686 mA | steady |
+| no-load input current, VIN plus VDD18 | 0.717 mA | steady |
 | cold start: VOUT/VIN, settling to 2%, peak input current, peak VOUT | 0.4948, 64.0 us, 458 mA, 1.52 V | startup |
 | dead time at the switch gates, least and greatest | 4.1 and 5.8 ns | phases |
 | power-good rising and falling threshold, hysteresis | 1.0995 V, 1.0714 V, 28.1 mV | pgood |
-| power-down input current (VIN plus VDD18), VOUT 50 us after power-down | 1.31 uA, 0.009 mV | powerdown |
+| power-down input current (VIN plus VDD18), VOUT 50 us after power-down | 1.44 uA, 0.009 mV | powerdown |
 | worst device voltage over its rating (start-up, power-down, steady) | 95.9%, 95.9%, 94.7% | startup, powerdown, steady |
+| VDD18 detector release against a shifter's flip, VIN 3.0 V | 1.255 V against 0.892 V | detector |
+| VIN-valid release, rising and falling VIN | 1.967 V and 1.885 V | vin_detect |
 | model R_OUT against transistors | 0.303 against 0.314 ohm (3.2%) | model |
 
 The averaged Verilog-A model's efficiency against load at tt, VIN 3.0 V, from the model with parameters taken from
