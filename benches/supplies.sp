@@ -1,9 +1,12 @@
 AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/arosc_sw_high.spice
-.include ../spice/arosc_sw_mid.spice
+.include ../spice/arosc_seg_mid.spice
+.include ../spice/arosc_sw_mid_first.spice
+.include ../spice/arosc_mid_junctions.spice
 .include ../spice/arosc_sw_low.spice
 .include ../spice/arosc_drv_high.spice
+.include ../spice/arosc_drv_low_front.spice
 .include ../spice/arosc_drv_low.spice
 .include ../spice/arosc_drv_high_pre.spice
 .include ../spice/arosc_drv_low_pre.spice

@@ -1,14 +1,8 @@
 * nmos segment driver: gate high when both inverted inputs are low
 .subckt arosc_drv_low vin gnd pb enb g wn=32 wp=80
-* gating nor, series pmos doubled
-xna1 x pb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w={wn/16} l=0.5 ad={0.4*wn/16} as={0.4*wn/16} pd={0.8*wn/16+0.8} ps={0.8*wn/16+0.8}
-xna2 x enb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w={wn/16} l=0.5 ad={0.4*wn/16} as={0.4*wn/16} pd={0.8*wn/16+0.8} ps={0.8*wn/16+0.8}
-xpa1 n1 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w={wp/8} l=0.5 ad={0.4*wp/8} as={0.4*wp/8} pd={0.8*wp/8+0.8} ps={0.8*wp/8+0.8}
-xpa2 x enb n1 vin sky130_fd_pr__pfet_g5v0d10v5 w={wp/8} l=0.5 ad={0.4*wp/8} as={0.4*wp/8} pd={0.8*wp/8+0.8} ps={0.8*wp/8+0.8}
+xfront vin gnd pb enb y arosc_drv_low_front wn={wn} wp={wp}
 
-* taper of 4
-xn1 y x gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w={wn/4} l=0.5 ad={0.4*wn/4} as={0.4*wn/4} pd={0.8*wn/4+0.8} ps={0.8*wn/4+0.8}
-xp1 y x vin vin sky130_fd_pr__pfet_g5v0d10v5 w={wp/4} l=0.5 ad={0.4*wp/4} as={0.4*wp/4} pd={0.8*wp/4+0.8} ps={0.8*wp/4+0.8}
+* last stage
 xn2 g y gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf={max(1,floor(wn/10))} ad={0.4*wn} as={0.4*wn} pd={0.8*wn+0.8} ps={0.8*wn+0.8}
 xp2 g y vin vin sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 nf={max(1,floor(wp/10))} ad={0.4*wp} as={0.4*wp} pd={0.8*wp+0.8} ps={0.8*wp+0.8}
 .ends

@@ -1,26 +1,24 @@
 * one segment of all four switches with their drivers
 .subckt arosc_slice vin gnd p1 p1b p2b en enb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
-+ ws1=7717 ls1=0.5 ws23=7334 ws4=3993 dn1=32 dp1=80 dn23=28 dp23=70 dn4=14 dp4=35
++ ws1=7717 ls1=0.5 ws4=3993 dn1=32 dp1=80 dn23=28 dp23=70 dn4=14 dp4=35
 
 * drivers
 xd1 vin gnd p1 en g1d arosc_drv_high wn={dn1} wp={dp1}
-xd3 vin gnd p1b enb g3d arosc_drv_low wn={dn23} wp={dp23}
-xd2 vin gnd p2b enb g2d arosc_drv_low wn={dn23} wp={dp23}
+xd3 vin gnd p1b enb y3 arosc_drv_low_front wn={dn23} wp={dp23}
+xd2 vin gnd p2b enb y2 arosc_drv_low_front wn={dn23} wp={dp23}
 xd4 vin gnd p2b enb g4d arosc_drv_low wn={dn4} wp={dp4}
 
-* gate lines: estimated metal2 strap and wiring capacitance
+* gate lines of s1 and s4: estimated metal2 strap and wiring capacitance
 rg1 g1d g1 sky130_fd_pr__res_generic_m2 w=2 l=30
-rg2 g2d g2 sky130_fd_pr__res_generic_m2 w=2 l=30
-rg3 g3d g3 sky130_fd_pr__res_generic_m2 w=2 l=30
 rg4 g4d g4 sky130_fd_pr__res_generic_m2 w=2 l=30
 cg1 g1 gnd 0.5p
-cg2 g2 gnd 0.5p
-cg3 g3 gnd 0.5p
 cg4 g4 gnd 0.5p
 
 * switches
 xs1 vin cft1 g1 arosc_sw_high wt={ws1} lch={ls1}
-xs2 cft2 out2 g2 vin gnd arosc_sw_mid wt={ws23}
-xs3 cfb3 out3 g3 vin gnd arosc_sw_mid wt={ws23}
+xs2 cft2 out2 g2 y2 pw2 vin gnd arosc_seg_mid
+xs3 cfb3 out3 g3 y3 pw3 vin gnd arosc_seg_mid
+xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions wt=7360
+xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions wt=7360
 xs4 cfb4 gnd4 g4 arosc_sw_low wt={ws4}
 .ends

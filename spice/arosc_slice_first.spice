@@ -1,6 +1,6 @@
 * segment 1 of all four switches; s1 and s4 also close in precharge
 .subckt arosc_slice_first vin gnd p1 p1b p2b en enb pre preb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
-+ ws1=3601 ls1=1.2 ws23=3423 ws4=1864 dn1=32 dp1=80 dn23=14 dp23=35 dn4=8 dp4=20
++ ws1=3601 ls1=1.2 ws4=1864 dn1=32 dp1=80 dn23=14 dp23=35 dn4=8 dp4=20
 
 * drivers
 xd1 vin gnd p1 en pre g1d arosc_drv_high_pre wn={dn1} wp={dp1}
@@ -20,7 +20,9 @@ cg4 g4 gnd 0.5p
 
 * switches
 xs1 vin cft1 g1 arosc_sw_high wt={ws1} lch={ls1}
-xs2 cft2 out2 g2 vin gnd arosc_sw_mid wt={ws23}
-xs3 cfb3 out3 g3 vin gnd arosc_sw_mid wt={ws23}
+xs2 cft2 out2 g2 pw2 arosc_sw_mid_first
+xs3 cfb3 out3 g3 pw3 arosc_sw_mid_first
+xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions wt=3420
+xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions wt=3420
 xs4 cfb4 gnd4 g4 arosc_sw_low wt={ws4}
 .ends

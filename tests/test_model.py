@@ -15,7 +15,8 @@ from model import ModelBenchError  # noqa: E402
 from sizing.converter import rout_closed_form  # noqa: E402
 
 LIBRARY_CELLS = {
-    "arosc_sw_high", "arosc_sw_mid", "arosc_sw_low", "arosc_drv_high", "arosc_drv_low",
+    "arosc_sw_high", "arosc_seg_mid", "arosc_sw_mid_first", "arosc_mid_junctions", "arosc_sw_low",
+    "arosc_drv_high", "arosc_drv_low_front",
     "arosc_drv_high_pre", "arosc_drv_low_pre", "arosc_level_shifter", "arosc_phase_gate",
     "arosc_vdd18_detect", "arosc_precharge_comp", "arosc_inv18", "arosc_nor3", "arosc_discharge",
 }
