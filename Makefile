@@ -5,20 +5,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/sequencer.mk
 include mk/logic.mk
 include mk/model.mk
+include mk/sag.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 
-all build: sequencer model
+all build: sequencer model layout
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; only FAIL and ERROR stop the build
+# every configuration whole, all at once; only FAIL and ERROR stop the build
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending; echo
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  cat build/$$name.signoff.log; \
 	  echo "$$config: $$(tail -n 1 build/$$name.signoff.log)"; \
 	  case "$$(tail -n 1 build/$$name.signoff.log)" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

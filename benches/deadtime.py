@@ -12,6 +12,8 @@ import rawfile  # noqa: E402
 
 GATE = re.compile(r"(?:.*\.)?xseg(\w+)\.g([1-4])")
 PHASES = {1: (1, 3), 2: (2, 4)}
+# the middle switches conduct from their lower terminal, which can fall below ground
+TERMINALS = {2: ("cft", "vout"), 3: ("cfb", "vout")}
 
 
 class DeadTimeError(Exception):
@@ -58,20 +60,53 @@ def merge(intervals):
     return merged
 
 
-def phase_intervals(vectors, segments, threshold):
+def intersect(first, second):
+    common = []
+    for begin, finish in first:
+        for other_begin, other_finish in second:
+            low, high = max(begin, other_begin), min(finish, other_finish)
+            if low < high:
+                common.append((low, high))
+    return common
+
+
+def switch_intervals(vectors, segments, threshold):
     time = np.asarray(vectors["time"].real)
     supply = np.asarray(vectors["vin"].real)
-    phases = {}
-    for phase, switches in PHASES.items():
+    switches = {}
+    for switch in (1, 2, 3, 4):
+        source = 0.0
+        if switch in TERMINALS:
+            source = np.minimum(*(np.asarray(vectors[name].real) for name in TERMINALS[switch]))
         intervals = []
         for segment in segments:
-            for switch in switches:
-                gate = np.asarray(vectors[f"{segment}.g{switch}"].real)
-                # s1 is the pmos from vin, the others are nmos
-                margin = (supply - threshold) - gate if switch == 1 else gate - threshold
-                intervals.extend(on_intervals(time, margin))
-        phases[phase] = merge(intervals)
-    return phases
+            gate = np.asarray(vectors[f"{segment}.g{switch}"].real)
+            # s1 is the pmos from vin, the others are nmos
+            margin = (supply - threshold) - gate if switch == 1 else gate - source - threshold
+            intervals.extend(on_intervals(time, margin))
+        switches[switch] = merge(intervals)
+    return switches
+
+
+def phase_intervals(switches):
+    return {phase: merge(switches[first] + switches[second]) for phase, (first, second) in PHASES.items()}
+
+
+def conduction(switches, start, longest):
+    # a span without the other phase within the longest gap on either side was cut short by a clock stop
+    spans = {phase: intersect(switches[first], switches[second]) for phase, (first, second) in PHASES.items()}
+    lengths = {}
+    for phase, intervals in spans.items():
+        other = spans[3 - phase]
+        lengths[phase] = []
+        for begin, finish in intervals:
+            if begin < start or not np.isfinite(begin) or not np.isfinite(finish):
+                continue
+            before = [other_finish for _, other_finish in other if other_finish <= begin]
+            after = [other_begin for other_begin, _ in other if other_begin >= finish]
+            if before and after and begin - max(before) <= longest and min(after) - finish <= longest:
+                lengths[phase].append(finish - begin)
+    return lengths
 
 
 def transitions(phases, start, end, longest):
@@ -124,16 +159,21 @@ def main(arguments=None):
         return 2
     try:
         vectors = rawfile.read(Path(folder) / "phases.raw")
-        for name in ("time", "vin"):
+        for name in ("time", "vin", "cft", "cfb", "vout"):
             if name not in vectors:
                 raise DeadTimeError(f"phases.raw has no vector {name}")
         segments = find_segments(vectors)
-        phases = phase_intervals(vectors, segments, options.vt)
+        switches = switch_intervals(vectors, segments, options.vt)
+        phases = phase_intervals(switches)
         end = float(vectors["time"].real[-1])
         found, gaps = transitions(phases, options.start, end, options.max_gap)
         if not found:
             raise DeadTimeError(f"no transition between the phases found, phase 1 turns on {len(phases[1])} times "
                                 f"and phase 2 {len(phases[2])} times")
+        lengths = conduction(switches, options.start, options.max_gap)
+        for phase, spans in lengths.items():
+            if not spans:
+                raise DeadTimeError(f"phase {phase} never conducts between two spans of the other phase")
     except (DeadTimeError, rawfile.RawFileError, KeyError) as error:
         print(f"deadtime: {error}", file=sys.stderr)
         return 1
@@ -152,6 +192,10 @@ def main(arguments=None):
     print(f"least {least[4] * 1e9:.3f} ns from phase {least[0]} to {least[1]} at {least[3] * 1e6:.4f} us, "
           f"greatest {most[4] * 1e9:.3f} ns from phase {most[0]} to {most[1]} at {most[3] * 1e6:.4f} us, "
           f"segments " + " ".join(segments))
+    for phase, spans in lengths.items():
+        print(f"phase {phase} conducts {len(spans)} times, {min(spans) * 1e9:.3f} to {max(spans) * 1e9:.3f} ns")
+    difference = np.mean(lengths[1]) - np.mean(lengths[2])
+    print(f"phase 1 conducts {difference * 1e9:.3f} ns longer than phase 2 on average")
     for old, new, off_time, on_time in gaps:
         print(f"long gap from phase {old} off at {off_time * 1e6:.4f} us to phase {new} on at {on_time * 1e6:.4f} us "
               f"({(on_time - off_time) * 1e6:.4f} us), not counted")

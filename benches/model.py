@@ -75,7 +75,7 @@ def branch_resistances(vectors, start, esr_fly=ESR_F):
     time = np.asarray(vectors["time"].real)
     vin, vout, cft, cfb = (np.asarray(vectors[name].real) for name in ("vin", "vout", "cft", "cfb"))
     fly = (cft - np.asarray(vectors["cfi"].real)) / esr_fly
-    phases = deadtime.phase_intervals(vectors, deadtime.find_segments(vectors), 0.5)
+    phases = deadtime.phase_intervals(deadtime.switch_intervals(vectors, deadtime.find_segments(vectors), 0.5))
 
     # phase 2 discharges cf, so its current is reversed and cfb sits below ground
     branches = {"s1": (1, vin - cft, fly), "s3": (1, cfb - vout, fly),
@@ -135,7 +135,7 @@ def step_deviation(time, vout, step_at, before=0.5e-6):
 def mean_dead_time(vectors, start):
     """Mean gap between the phases at the switch gates, over every edge after start, in s."""
     segments = deadtime.find_segments(vectors)
-    phases = deadtime.phase_intervals(vectors, segments, 0.5)
+    phases = deadtime.phase_intervals(deadtime.switch_intervals(vectors, segments, 0.5))
     end = float(vectors["time"].real[-1])
     found, _ = deadtime.transitions(phases, start, end, 1e-6)
     directions = {item[:2] for item in found}

@@ -39,20 +39,22 @@ vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clks clk 50
 vctl ctls 0 {vdd}
 rctl ctls ctl 50
-* run drops for 3 us in the middle, as in a power-down
-vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd} 6.5u {vdd} 6.502u 0 9.5u 0 9.502u {vdd})
+* run drops for 3.5 us in the middle, as in a power-down, and comes back after a falling clk edge
+* as the sequencer brings it, so phase 1 leads
+vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd} 6.5u {vdd} 6.502u 0 10.01u 0 10.012u {vdd})
 rrun runs run 50
 vdis diss 0 0
 rdis diss dis 50
 
-xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
+xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh okb arosc_core
 
 * flying and output capacitors with their esr
 rcf cft cfi 50m
 cf cfi cfb 2u
 rco vout coi 50m
 co coi 0 100n
-iload vout 0 {iload}
+* a resistive load, so vout decays toward ground and not below it while the phases stop
+rload vout 0 {vin/(2*iload)}
 
 * parameters as vectors for the control block
 vpar_iload par_iload 0 {iload}
@@ -62,12 +64,12 @@ vpar_vin par_vin 0 {vin}
 .ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
 + v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
 .tran 1n 16u 0 2n uic
-.save v(vin) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
+.save v(vin) v(cft) v(cfb) v(vout) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
 
 .control
 set num_threads=1
 run
 set filetype=binary
-write phases.raw v(vin) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
+write phases.raw v(vin) v(cft) v(cfb) v(vout) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
 .endc
 .end

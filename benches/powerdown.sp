@@ -117,6 +117,10 @@ let vout_low = missing
 meas tran vcf_at find vcf at=60u
 meas tran vout_low min v(vout) from=60u to=100u
 
+* bottom plate below ground
+let cfb_low = missing
+meas tran cfb_low min v(cfb) from=2u to=100u
+
 if complete
   if vout_at gt missing
     let vout_mv = vout_at*1000
@@ -137,6 +141,10 @@ if complete
   end
   if vout_low gt missing
     echo "vout_wake_min_v = $&vout_low"
+  end
+  if cfb_low gt missing
+    let cfb_min_mv = cfb_low*1000
+    echo "cfb_min_mv = $&cfb_min_mv"
   end
 else
   echo "error: the transient stopped at $&tend s"

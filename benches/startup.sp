@@ -82,185 +82,43 @@ meas tran iin_peak max i(vmeas_vin) from=2u to=100u
 let iin_peak_ma = iin_peak*1000
 let vcf = v(cft)-v(cfb)
 let threshold = 0.5*v(vdd18)
-meas tran en0_at when v(xdut.en0)=threshold rise=1
-meas tran en1_at when v(xdut.en1)=threshold rise=1
-meas tran en2_at when v(xdut.en2)=threshold rise=1
-meas tran en3_at when v(xdut.en3)=threshold rise=1
-meas tran en4_at when v(xdut.en4)=threshold rise=1
-meas tran en5_at when v(xdut.en5)=threshold rise=1
-meas tran en6_at when v(xdut.en6)=threshold rise=1
-meas tran en7_at when v(xdut.en7)=threshold rise=1
-meas tran window0 max i(vmeas_vin) from=$&en0_at to=$&en1_at
-meas tran vcf0 find vcf at=$&en0_at
-let iin_peak_en0_ma = window0*1000
-echo "iin_peak_en0_ma = $&iin_peak_en0_ma"
-echo "vcf_en0_v = $&vcf0"
-meas tran window1 max i(vmeas_vin) from=$&en1_at to=$&en2_at
-meas tran vcf1 find vcf at=$&en1_at
-let iin_peak_en1_ma = window1*1000
-echo "iin_peak_en1_ma = $&iin_peak_en1_ma"
-echo "vcf_en1_v = $&vcf1"
-meas tran window2 max i(vmeas_vin) from=$&en2_at to=$&en3_at
-meas tran vcf2 find vcf at=$&en2_at
-let iin_peak_en2_ma = window2*1000
-echo "iin_peak_en2_ma = $&iin_peak_en2_ma"
-echo "vcf_en2_v = $&vcf2"
-meas tran window3 max i(vmeas_vin) from=$&en3_at to=$&en4_at
-meas tran vcf3 find vcf at=$&en3_at
-let iin_peak_en3_ma = window3*1000
-echo "iin_peak_en3_ma = $&iin_peak_en3_ma"
-echo "vcf_en3_v = $&vcf3"
-meas tran window4 max i(vmeas_vin) from=$&en4_at to=$&en5_at
-meas tran vcf4 find vcf at=$&en4_at
-let iin_peak_en4_ma = window4*1000
-echo "iin_peak_en4_ma = $&iin_peak_en4_ma"
-echo "vcf_en4_v = $&vcf4"
-meas tran window5 max i(vmeas_vin) from=$&en5_at to=$&en6_at
-meas tran vcf5 find vcf at=$&en5_at
-let iin_peak_en5_ma = window5*1000
-echo "iin_peak_en5_ma = $&iin_peak_en5_ma"
-echo "vcf_en5_v = $&vcf5"
-meas tran window6 max i(vmeas_vin) from=$&en6_at to=$&en7_at
-meas tran vcf6 find vcf at=$&en6_at
-let iin_peak_en6_ma = window6*1000
-echo "iin_peak_en6_ma = $&iin_peak_en6_ma"
-echo "vcf_en6_v = $&vcf6"
-meas tran window7 max i(vmeas_vin) from=$&en7_at to=100u
-meas tran vcf7 find vcf at=$&en7_at
-let iin_peak_en7_ma = window7*1000
-echo "iin_peak_en7_ma = $&iin_peak_en7_ma"
-echo "vcf_en7_v = $&vcf7"
+let edges = vector(9)
+let edges[8] = 100u
+let k = 0
+foreach bit 0 1 2 3 4 5 6 7
+  meas tran rise_at when v(xdut.en{$bit})=threshold rise=1
+  let edges[k] = rise_at
+  let k = k + 1
+end
+let k = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let from = edges[k]
+  let to = edges[k+1]
+  meas tran window max i(vmeas_vin) from=$&from to=$&to
+  meas tran vcf_edge find vcf at=$&from
+  let window_ma = window*1000
+  echo "iin_peak_en{$bit}_ma = $&window_ma"
+  echo "vcf_en{$bit}_v = $&vcf_edge"
+  let k = k + 1
+end
 
-* overshoot and well bias
+* overshoot, bottom plate below ground and well bias
 meas tran vout_peak max v(vout) from=2u to=100u
+meas tran cfb_min min v(cfb) from=2u to=100u
+let cfb_min_mv = cfb_min*1000
 let forward = -1
-let f = vecmax(v(xdut.xcore.xseg1.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg1.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg1.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg1.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg2.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg2.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg2.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg2.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg3.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg3.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg3.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg3.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg4.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg4.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg4.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg4.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg5.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg5.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg5.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg5.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg6.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg6.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg6.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg6.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg7.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg7.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg7.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg7.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg8.xs2.pwell)-v(cft))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg8.xs2.pwell)-v(xdut.xcore.out2))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg8.xs3.pwell)-v(cfb))
-if f > forward
-  let forward = f
-end
-let f = vecmax(v(xdut.xcore.xseg8.xs3.pwell)-v(xdut.xcore.out3))
-if f > forward
-  let forward = f
+foreach segment 1 2 3 4 5 6 7 8
+  let well2 = v(xdut.xcore.xseg{$segment}.pw2)
+  let well3 = v(xdut.xcore.xseg{$segment}.pw3)
+  let f1 = vecmax(well2-v(xdut.xcore.xseg{$segment}.a2))
+  let f2 = vecmax(well2-v(xdut.xcore.xseg{$segment}.b2))
+  let f3 = vecmax(well3-v(xdut.xcore.xseg{$segment}.a3))
+  let f4 = vecmax(well3-v(xdut.xcore.xseg{$segment}.b3))
+  foreach f f1 f2 f3 f4
+    if $f gt forward
+      let forward = $f
+    end
+  end
 end
 let well_forward_mv = forward*1000
 
@@ -268,6 +126,7 @@ echo "ratio = $&ratio"
 echo "settle_us = $&settle_us"
 echo "iin_peak_ma = $&iin_peak_ma"
 echo "vout_peak_v = $&vout_peak"
+echo "cfb_min_mv = $&cfb_min_mv"
 echo "well_forward_mv = $&well_forward_mv"
 .endc
 .end

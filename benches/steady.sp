@@ -45,7 +45,7 @@ rrun runs run 50
 vdis diss 0 0
 rdis diss dis 50
 
-xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh arosc_core
+xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cfb vout clkbuf dischh okb arosc_core
 
 * flying and output capacitors with their esr
 rcf cft cfi 50m
@@ -73,6 +73,7 @@ meas tran vin_avg avg v(vin) from=20u to=40u
 meas tran vout_avg avg v(vout) from=20u to=40u
 meas tran vout_max max v(vout) from=20u to=40u
 meas tran vout_min min v(vout) from=20u to=40u
+meas tran cfb_low min v(cfb) from=10u to=40u
 let pin_t = v(vin)*i(vmeas_vin)
 let p18_t = v(vdd18)*i(vmeas_vdd18)
 meas tran pin avg pin_t from=20u to=40u
@@ -82,9 +83,11 @@ meas tran i18 avg i(vmeas_vdd18) from=20u to=40u
 let ripple = (vout_max - vout_min)*1000
 let iin_ma = (iin + i18)*1000
 let iin_vdd18_ma = i18*1000
+let cfb_min_mv = cfb_low*1000
 echo "ripple_mv = $&ripple"
 echo "iin_ma = $&iin_ma"
 echo "iin_vdd18_ma = $&iin_vdd18_ma"
+echo "cfb_min_mv = $&cfb_min_mv"
 if il > 0
   let rout = (vin_avg/2 - vout_avg)/il
   let eff = 100*vout_avg*il/(pin + p18)

@@ -11,11 +11,11 @@ set_load 0.01 [all_outputs]
 set_input_delay [expr {$period * $io_fraction}] -clock clk [get_ports charged]
 set_output_delay [expr {$period * $io_fraction}] -clock clk [all_outputs]
 
-# pd and por switch with no relation to clk and reach only the asynchronous resets,
-# whose release is retimed by the two-flop release, so they get a bound and no hold check
-set_input_delay 0 -clock clk [get_ports {pd por}]
-set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports {pd por}]
-set_false_path -hold -from [get_ports {pd por}]
+# pd, por and ok switch with no relation to clk and reach only the asynchronous resets,
+# whose release is retimed by the two-flop release, and disch, so they get a bound and no hold check
+set_input_delay 0 -clock clk [get_ports {pd por ok}]
+set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports {pd por ok}]
+set_false_path -hold -from [get_ports {pd por ok}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -5,6 +5,7 @@ module arosc_sequencer (
   input  logic       pd,
   input  logic       por,
   input  logic       charged,
+  input  logic       ok,
   output logic       pre,
   output logic       run,
   output logic [7:0] en,
@@ -14,21 +15,28 @@ module arosc_sequencer (
 
   localparam int FIRST_STEP = 4;
   localparam int NEXT_STEP = 4;
-  localparam int PRECHARGE_LIMIT = 16;
+  localparam int PRECHARGE_LIMIT = 24;
 
   logic       reset;
+  logic       stop;
   logic       armed;
   logic       released;
-  logic [1:0] charged_sync;
-  logic [3:0] precharge_count;
+  logic       charged_seen;
+  logic [4:0] precharge_count;
   logic [2:0] timer;
   logic       step;
+  logic       run_fall;
+  logic       skip;
+  logic       skipped;
 
+  // a low ok (vdd18 too low for the level shifters) restarts the sequence as pd
+  // does, but disch follows pd and por alone because it enables the detector
   assign reset = pd | por;
+  assign stop = reset | ~ok;
 
   // release synchroniser
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
+  always_ff @(posedge clk or posedge stop)
+    if (stop) begin
       armed <= 1'b0;
       released <= 1'b0;
     end else begin
@@ -37,30 +45,31 @@ module arosc_sequencer (
     end
 
   // comparator synchroniser
-  always_ff @(posedge clk or posedge reset)
-    if (reset)
-      charged_sync <= '0;
+  // charged is latched until pre falls, so one falling-edge flop ahead of en[0] does
+  always_ff @(negedge clk or posedge stop)
+    if (stop)
+      charged_seen <= 1'b0;
     else
-      charged_sync <= {charged_sync[0], charged};
+      charged_seen <= charged;
 
-  // precharge of cf until the comparator reports vin/2
+  // precharge of cf until the comparator trips
   // the count only bounds the precharge if the comparator never answers
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
+  always_ff @(posedge clk or posedge stop)
+    if (stop) begin
       precharge_count <= '0;
       en[0] <= 1'b0;
     end else if (released && !en[0]) begin
-      if (charged_sync[1] || precharge_count == 4'(PRECHARGE_LIMIT - 1))
+      if (charged_seen || precharge_count == 5'(PRECHARGE_LIMIT - 1))
         en[0] <= 1'b1;
       else
-        precharge_count <= precharge_count + 4'd1;
+        precharge_count <= precharge_count + 5'd1;
     end
 
   // enable steps
   assign step = timer == (en[1] ? 3'(NEXT_STEP - 1) : 3'(FIRST_STEP - 1));
 
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
+  always_ff @(posedge clk or posedge stop)
+    if (stop) begin
       timer <= '0;
       en[7:1] <= '0;
     end else if (en[0] && !en[7]) begin
@@ -72,9 +81,29 @@ module arosc_sequencer (
       end
     end
 
-  assign pre = released & ~en[0];
-  assign run = en[0];
+  // run rises on a falling edge, so phase 1 (clk low) comes first after the
+  // precharge, and drops over the next clk high, so co gets a second phase 1
+  // before the first phase 2 puts cf across it through segment 1 alone
+  always_ff @(negedge clk or posedge stop)
+    if (stop) begin
+      run_fall <= 1'b0;
+      skipped <= 1'b0;
+    end else begin
+      run_fall <= en[0];
+      skipped <= skipped | skip;
+    end
+
+  always_ff @(posedge clk or posedge stop)
+    if (stop)
+      skip <= 1'b0;
+    else
+      skip <= run_fall & ~skipped;
+
+  assign run = run_fall & ~(skip & ~skipped);
+
+  // the precharge starts at the release, ahead of the release synchroniser
+  assign pre = ~stop & ~en[0];
   assign done = en[7];
-  assign disch = ~released;
+  assign disch = reset;
 
 endmodule

@@ -3,7 +3,7 @@
 // d_cosim maps port bits by position, most significant first, so one vector
 // each way keeps the spice connection order fixed
 module arosc_sequencer_cosim (
-  input  logic [3:0]  pins_in,
+  input  logic [4:0]  pins_in,
   output logic [11:0] pins_out
 );
 
@@ -18,6 +18,7 @@ module arosc_sequencer_cosim (
     .charged (pins_in[1]),
     .pd      (pins_in[2]),
     .por     (pins_in[3]),
+    .ok      (pins_in[4]),
     .pre     (pre),
     .run     (run),
     .en      (en),

@@ -1,5 +1,5 @@
 * power stage with its clock, level shifters and drivers
-.subckt arosc_core vin vdd18 gnd clk run pre charged disch en0 en1 en2 en3 en4 en5 en6 en7 cft cfb vout clkbuf dischh
+.subckt arosc_core vin vdd18 gnd clk run pre charged disch en0 en1 en2 en3 en4 en5 en6 en7 cft cfb vout clkbuf dischh okb
 
 * clock and phases
 * 50 ff of route on run keeps the sequencer buffer's miller bump inside the 1.8 v rating
@@ -31,9 +31,9 @@ xls_en6 vin vdd18 gnd en6 e6 e6b arosc_level_shifter
 xls_en7 vin vdd18 gnd en7 e7 e7b arosc_level_shifter
 xdisch vout gnd dischh arosc_discharge
 
-* precharge of cf to vin/2 through segment 1 of s1 and s4 before the phases start
+* precharge of cf to 0.95 vin/2 through segment 1 of s1 and s4, and the comparator's own s1 path, before the phases start
 xls_pre vin vdd18 gnd pre preh prehb arosc_level_shifter
-xprecharge vin vdd18 gnd cft preh prehb charged pon ponb arosc_precharge_comp
+xprecharge vin vdd18 gnd cft cfb preh prehb charged pon ponb arosc_precharge_comp
 
 * segment 1 is a sixteenth of each switch, with s1 at l=1.2 so the first cold-start path stays above 4.6 ohm at ff, -20 c
 xseg1 vin gnd p1 p1b p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first

@@ -7,13 +7,17 @@ xn1 clkbuf clkb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xp1 clkbuf clkb vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 runb run gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp2 runb run vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100 ff on runb, which the small inverter alone can't hold against the edges of both nor outputs next to it
+xcrunb runb gnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * cross-coupled nor gates
 xnor1 vdd18 gnd clkbuf d2 runb q1 arosc_nor3
 xnor2 vdd18 gnd clkb d1 runb q2 arosc_nor3
 
 * delays of about 9 ns rc, set by a poly resistor and a mim capacitor so they move with process far less than gate delay
-xr1 q1 r1 gnd sky130_fd_pr__res_high_po w=1 l=60
+* r1 sets the gap ahead of phase 2 and is a sixth shorter than r2. s1 turns off one stage after s3, so equal
+* delays would leave phase 1 conducting longer and the gap ahead of phase 2 the longer one
+xr1 q1 r1 gnd sky130_fd_pr__res_high_po w=1 l=50
 xc1 r1 gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr2 q2 r2 gnd sky130_fd_pr__res_high_po w=1 l=60
 xc2 r2 gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -1,16 +1,20 @@
 * arosc_sequencer: the sequencer RTL in Icarus through d_cosim, with kit output buffers
 
-.subckt arosc_sequencer vdd18 gnd clk pd por charged pre run disch done en0 en1 en2 en3 en4 en5 en6 en7
+.subckt arosc_sequencer vdd18 gnd clk pd por charged okb pre run disch done en0 en1 en2 en3 en4 en5 en6 en7
+
+* okb from the vin domain, a thick-oxide inverter on vdd18 because its gate sees vin
+xokn ok okb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xokp ok okb vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.8 as=0.8 pd=5.6 ps=5.6
 
 * input bridges
-ainput [%vd(por gnd) %vd(pd gnd) %vd(charged gnd) %vd(clk gnd)] [por_d pd_d charged_d clk_d] sequencer_input
+ainput [%vd(ok gnd) %vd(por gnd) %vd(pd gnd) %vd(charged gnd) %vd(clk gnd)] [ok_d por_d pd_d charged_d clk_d] sequencer_input
 .model sequencer_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * rtl
 * The bit order is that of the cosim top's vectors, most significant first.
 * The image is opened from the run folder, where the deck links it, because
 * ngspice folds the case of paths in model strings.
-arosc [por_d pd_d charged_d clk_d] [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d] sequencer_rtl
+arosc [ok_d por_d pd_d charged_d clk_d] [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d run_d] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=300p
 
 * output bridges

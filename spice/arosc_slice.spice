@@ -16,9 +16,17 @@ cg4 g4 gnd 0.5p
 
 * switches
 xs1 vin cft1 g1 arosc_sw_high wt={ws1} lch={ls1}
-xs2 cft2 out2 g2 y2 pw2 vin gnd arosc_seg_mid
-xs3 cfb3 out3 g3 y3 pw3 vin gnd arosc_seg_mid
-xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions wt=7360
-xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions wt=7360
+xs2 a2 b2 g2 y2 pw2 vin gnd arosc_seg_mid
+xs3 a3 b3 g3 y3 pw3 vin gnd arosc_seg_mid
 xs4 cfb4 gnd4 g4 arosc_sw_low wt={ws4}
+
+* straps of the drawn segment, 31.8 and 31.5 mohm by its layout script, which the c-only extraction leaves out
+rsa2 cft2 a2 sky130_fd_pr__res_generic_m4 w=100 l=67.7
+rsb2 b2 out2 sky130_fd_pr__res_generic_m4 w=100 l=67.1
+rsa3 cfb3 a3 sky130_fd_pr__res_generic_m4 w=100 l=67.7
+rsb3 b3 out3 sky130_fd_pr__res_generic_m4 w=100 l=67.1
+
+* well junctions of the drawn segment: deep n-well 10425 um2 and 448 um, n+ 1110 um2 a side
+xj2 vin gnd a2 b2 pw2 arosc_mid_junctions
+xj3 vin gnd a3 b3 pw3 arosc_mid_junctions
 .ends

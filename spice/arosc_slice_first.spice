@@ -22,7 +22,8 @@ cg4 g4 gnd 0.5p
 xs1 vin cft1 g1 arosc_sw_high wt={ws1} lch={ls1}
 xs2 cft2 out2 g2 pw2 arosc_sw_mid_first
 xs3 cfb3 out3 g3 pw3 arosc_sw_mid_first
-xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions wt=3420
-xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions wt=3420
+* well junctions scaled from the drawn segment by width
+xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions area=4844 pj=300 emitter=516
+xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions area=4844 pj=300 emitter=516
 xs4 cfb4 gnd4 g4 arosc_sw_low wt={ws4}
 .ends

@@ -229,10 +229,12 @@ def on_level(time, intervals):
     return level
 
 
-def phases_folder(tmp_path, switches, supply=3.0, drop=()):
+def phases_folder(tmp_path, switches, supply=3.0, drop=(), bottom=None):
     end = max(stop for intervals in switches.values() for _, stop in intervals) + 20e-9
     time = np.arange(0, end, 0.05e-9)
-    vectors = {"time": time, "vin": np.full_like(time, supply)}
+    # the gate levels are drawn against ground, so the middle switches' terminals sit there too
+    vectors = {"time": time, "vin": np.full_like(time, supply), "cft": np.zeros_like(time),
+               "cfb": np.zeros_like(time) if bottom is None else bottom(time), "vout": np.zeros_like(time)}
     for segment in SEGMENTS:
         for switch in (1, 2, 3, 4):
             level = on_level(time, switches.get((segment, switch), []))
@@ -326,12 +328,86 @@ def test_start_time_and_long_gap(tmp_path, monkeypatch, capsys):
     assert "long gap from phase 2" in out and "(2.0000 us)" in out
 
 
-@pytest.mark.parametrize("case", ["missing gate", "missing vin", "one phase only", "missing raw"])
+def conducts(out, phase):
+    match = re.search(rf"phase {phase} conducts (\d+) times, (\S+) to (\S+) ns", out)
+    assert match, out
+    return int(match.group(1)), float(match.group(2)), float(match.group(3))
+
+
+def test_conduction_needs_both_switches(tmp_path, monkeypatch, capsys):
+    folder = phases_folder(tmp_path, clocked(100e-9, 3e-9, 5e-9))
+    code, out, _ = run_deadtime(folder, monkeypatch, capsys)
+    assert code == 0
+    assert conducts(out, 1) == (3, pytest.approx(48.1, abs=0.01), pytest.approx(48.1, abs=0.01))
+    assert conducts(out, 2) == (3, pytest.approx(48.8, abs=0.01), pytest.approx(48.8, abs=0.01))
+    assert "phase 1 conducts -0.700 ns longer than phase 2" in out
+
+
+@pytest.mark.parametrize("cycle", [1, 2])
+def test_conduction_range_either_order(tmp_path, monkeypatch, capsys, cycle):
+    switches = clocked(100e-9, 3e-9, 5e-9)
+    for segment in SEGMENTS:
+        start, stop = switches[(segment, 4)][cycle]
+        switches[(segment, 4)][cycle] = (start, stop - 10e-9)
+    folder = phases_folder(tmp_path, switches)
+    code, out, _ = run_deadtime(folder, monkeypatch, capsys)
+    assert code == 0
+    assert conducts(out, 2) == (3, pytest.approx(38.8, abs=0.01), pytest.approx(48.8, abs=0.01))
+
+
+def test_conduction_cut_by_clock_stop_left_out(tmp_path, monkeypatch, capsys):
+    switches = clocked(100e-9, 3e-9, 5e-9)
+    last_off = max(stop for _, stop in switches[(SEGMENTS[1], 2)])
+    switches[(SEGMENTS[0], 1)].append((last_off + 2e-6, last_off + 2.02e-6))
+    switches[(SEGMENTS[0], 3)].append((last_off + 2e-6, last_off + 2.02e-6))
+    folder = phases_folder(tmp_path, switches)
+    code, out, _ = run_deadtime(folder, monkeypatch, capsys, "--from", "150n")
+    assert code == 0
+    assert conducts(out, 1) == (2, pytest.approx(48.1, abs=0.01), pytest.approx(48.1, abs=0.01))
+    assert conducts(out, 2) == (2, pytest.approx(48.8, abs=0.01), pytest.approx(48.8, abs=0.01))
+
+
+def test_phase_that_never_conducts_fails(tmp_path, monkeypatch, capsys):
+    switches = clocked(100e-9, 3e-9, 5e-9)
+    for segment in SEGMENTS:
+        switches[(segment, 3)] = [(start - 30e-9, start - 25e-9) for start, _ in switches[(segment, 1)]]
+    folder = phases_folder(tmp_path, switches)
+    code, out, err = run_deadtime(folder, monkeypatch, capsys)
+    assert code != 0
+    assert "dead_ns" not in out
+    assert "phase 1 never conducts" in err
+
+
+def test_off_s3_conducts_from_cfb_below_ground(tmp_path, monkeypatch, capsys):
+    # cfb pulled 0.7 v below ground at 100 ns, while phase 2 is on until 113 ns and s3's gate is at 0
+    switches = clocked(100e-9, 3e-9, 5e-9)
+    folder = phases_folder(tmp_path, switches,
+                           bottom=lambda time: np.where((time > 100e-9) & (time < 103e-9), -0.7, 0.0))
+    code, out, _ = run_deadtime(folder, monkeypatch, capsys)
+    assert code == 0
+    assert figures(out)["dead_ns"] == pytest.approx(-13.0, abs=0.1)
+
+
+def test_s2_reference_is_its_own_lower_terminal(tmp_path, monkeypatch, capsys):
+    # cft below ground at 40 ns turns on s2 inside phase 1, which lasts until 60 ns
+    switches = clocked(100e-9, 3e-9, 5e-9)
+    folder = phases_folder(tmp_path, switches)
+    vectors = rawfile.read(folder / "phases.raw")
+    written = {name: np.array(vectors[name]) for name in vectors}
+    time = written["time"]
+    written["cft"] = np.where((time > 40e-9) & (time < 42e-9), -0.7, written["cft"])
+    rawfile.write(folder / "phases.raw", written)
+    code, out, _ = run_deadtime(folder, monkeypatch, capsys)
+    assert code == 0
+    assert figures(out)["dead_ns"] == pytest.approx(-20.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["missing gate", "missing vin", "missing cfb", "one phase only", "missing raw"])
 def test_deadtime_failures(tmp_path, monkeypatch, capsys, case):
     switches = clocked(100e-9, 3e-9, 5e-9)
     if case == "one phase only":
         switches = {key: value for key, value in switches.items() if key[1] in (2, 4)}
-    drop = {"missing gate": ("xcore.xseg3.g2",), "missing vin": ("vin",)}.get(case, ())
+    drop = {"missing gate": ("xcore.xseg3.g2",), "missing vin": ("vin",), "missing cfb": ("cfb",)}.get(case, ())
     folder = phases_folder(tmp_path, switches, drop=drop)
     if case == "missing raw":
         (folder / "phases.raw").unlink()

@@ -276,6 +276,9 @@ def gate_vectors(dead12, dead21, vin=3.0, edge=1e-9, drop=None, last=9.0):
     vectors.points = len(time)
     vectors["time"] = time
     vectors["vin"] = np.full_like(time, vin)
+    # the middle switches' terminals at ground, against which the gate waveforms are drawn
+    for name in ("cft", "cfb", "vout"):
+        vectors[name] = np.zeros_like(time)
     for segment in ("xcore.xseg1", "xcore.xseg2"):
         vectors[f"{segment}.g1"] = vin - phase1
         vectors[f"{segment}.g3"] = phase1

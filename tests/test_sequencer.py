@@ -83,7 +83,9 @@ def test_enable_times(figures):
     en_us = [figure(figures, f"en{k}_us") for k in range(8)]
 
     assert pd_us < en_us[0] <= pd_us + 4 * CLOCK_US
-    assert figure(figures, "run_us") == pytest.approx(en_us[0], abs=TOLERANCE_US)
+    assert figure(figures, "run_us") == pytest.approx(en_us[0] + CLOCK_US / 2, abs=TOLERANCE_US)
+    assert figure(figures, "run_skip_us") == pytest.approx(en_us[0] + CLOCK_US, abs=TOLERANCE_US)
+    assert figure(figures, "run_again_us") == pytest.approx(en_us[0] + 3 * CLOCK_US / 2, abs=TOLERANCE_US)
     assert en_us[1] - en_us[0] == pytest.approx(4 * CLOCK_US, abs=TOLERANCE_US)
     for k in range(2, 8):
         assert en_us[k] - en_us[k - 1] == pytest.approx(4 * CLOCK_US, abs=TOLERANCE_US)
@@ -95,9 +97,21 @@ def test_reset_outputs(figures):
 
     assert figure(figures, "disch_reset_v") > 0.9 * vdd
     assert figure(figures, "en_reset_v") < 0.1 * vdd
-    assert figure(figures, "disch_fall_us") == pytest.approx(figure(figures, "en0_us") - CLOCK_US, abs=TOLERANCE_US)
+    assert figure(figures, "disch_fall_us") == pytest.approx(figure(figures, "pd_us"), abs=0.1)
     assert figure(figures, "disch_released_v") < 0.1 * vdd
     assert figure(figures, "por_max_v") < 0.1 * vdd
+
+
+def test_okb_stops_and_restarts(figures):
+    okb_us = figure(figures, "okb_us")
+    okb_fall_us = figure(figures, "okb_fall_us")
+
+    assert figure(figures, "done_us") < okb_us
+    assert okb_us < figure(figures, "run_stop_us") < okb_us + 0.1
+    assert okb_us < figure(figures, "done_stop_us") < okb_us + 0.1
+    assert okb_fall_us - 0.1 < figure(figures, "pre_restart_us") < okb_fall_us + 0.1
+    assert figure(figures, "run_restart_us") > figure(figures, "pre_restart_us") + CLOCK_US
+    assert figure(figures, "disch_stop_v") < 0.1 * 1.8
 
 
 def test_garbled_image_fails(image, tmp_path):

@@ -4,15 +4,16 @@ module sequencer_reset_tb;
 
   localparam realtime PERIOD = 2000.0;
   localparam realtime STEP = PERIOD / 20;
-  localparam int UNITS = 4;
+  localparam int UNITS = 5;
   localparam int CLOCK_LIMIT = 400;
 
-  // unit 0: pd high from time zero; 1: por; 2: both; 3: no reset until the first assertion
+  // unit 0: pd high from time zero; 1: por; 2: both; 3: no reset until the first assertion; 4: ok low
   logic        clk = 1'b0;
   logic        clock_on = 1'b0;
   logic [UNITS-1:0] pd;
   logic [UNITS-1:0] por;
   logic [UNITS-1:0] charged;
+  logic [UNITS-1:0] ok;
   logic [11:0] outputs [UNITS];
   logic [UNITS-1:0] watched;
 
@@ -28,6 +29,7 @@ module sequencer_reset_tb;
       .pd      (pd[unit]),
       .por     (por[unit]),
       .charged (charged[unit]),
+      .ok      (ok[unit]),
       .pre     (pre),
       .run     (run),
       .en      (en),
@@ -69,7 +71,7 @@ module sequencer_reset_tb;
 
   // the last unit is watched from its first reset assertion on
   for (genvar unit = 0; unit < UNITS; unit++) begin : watch
-    always @(posedge pd[unit] or posedge por[unit])
+    always @(posedge pd[unit] or posedge por[unit] or negedge ok[unit])
       watched[unit] <= 1'b1;
   end
 
@@ -82,10 +84,11 @@ module sequencer_reset_tb;
   // as any driver does; a variable initialised in its declaration makes no edge and would
   // leave the outputs unknown until the first clock edge
   initial begin
-    watched = 4'b0111;
-    pd = 4'b0101;
-    por = 4'b0110;
-    charged = 4'bxxxx;
+    watched = 5'b10111;
+    pd = 5'b00101;
+    por = 5'b00110;
+    ok = 5'b01111;
+    charged = 5'bxxxxx;
 
     // held with the clock stopped, then running
     #(10 * PERIOD);
@@ -93,20 +96,23 @@ module sequencer_reset_tb;
     clocks(5);
 
     // released while unit 3 has never been reset
-    charged = 4'b0011;
+    charged = 5'b10011;
     pd = '0;
     por = '0;
+    ok = '1;
     clocks(30);
 
     // asserted in the middle of the soft start
-    pd = 4'b1001;
-    por = 4'b0110;
+    pd = 5'b01001;
+    por = 5'b00110;
+    ok = 5'b01111;
     clocks(3);
-    charged = 4'bxxxx;
+    charged = 5'bxxxxx;
     clocks(3);
-    charged = 4'b1111;
+    charged = 5'b11111;
     pd = '0;
     por = '0;
+    ok = '1;
     clocks(20);
 
     // short pulses between two edges
@@ -114,14 +120,19 @@ module sequencer_reset_tb;
     #(STEP);
     por = '0;
     clocks(4);
-    pd = 4'b1111;
+    pd = 5'b11111;
     #(STEP);
     pd = '0;
+    clocks(4);
+    ok = '0;
+    #(STEP);
+    ok = '1;
     clocks(60);
 
     // asserted after done
-    pd = 4'b0011;
-    por = 4'b1100;
+    pd = 5'b00011;
+    por = 5'b01100;
+    ok = 5'b01111;
     clocks(2);
 
     if (watched !== {UNITS{1'b1}}) begin

@@ -4,8 +4,8 @@ module sequencer_tb;
 
   localparam realtime PERIOD = 2000.0;
   localparam int RELEASE_EDGES = 2;
-  localparam int SYNC_EDGES = 2;
-  localparam int PRECHARGE_CLOCKS = 16;
+  localparam int SYNC_EDGES = 1;
+  localparam int PRECHARGE_CLOCKS = 24;
   localparam int FIRST_STEP = 4;
   localparam int NEXT_STEP = 4;
   localparam int SCENARIO_CLOCKS = 64;
@@ -17,6 +17,7 @@ module sequencer_tb;
   logic       pd;
   logic       por;
   logic       charged;
+  logic       ok;
   logic       pre;
   logic       run;
   logic [7:0] en;
@@ -28,6 +29,7 @@ module sequencer_tb;
     .pd      (pd),
     .por     (por),
     .charged (charged),
+    .ok      (ok),
     .pre     (pre),
     .run     (run),
     .en      (en),
@@ -38,25 +40,31 @@ module sequencer_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // reference model
-  // time is counted in rising clock edges since the last release of pd and por,
-  // and the precharge ends two edges after charged is first sampled high
+  // time is counted in rising clock edges since the last release of pd, por and
+  // ok, charged is sampled on falling edges and ends the precharge at the next
+  // rising edge, and run follows en[0] at the next falling edge but drops over
+  // the clk high after it
   int edges;
   int run_edge;
-  bit history[$];
+  bit run_seen;
+  bit sampled;
 
-  always @(posedge clk or posedge pd or posedge por)
-    if (pd || por) begin
+  always @(posedge clk or posedge pd or posedge por or negedge ok)
+    if (pd || por || !ok) begin
       edges = 0;
       run_edge = 0;
-      history.delete();
     end else begin
       edges++;
-      history.push_back(charged);
       if (run_edge == 0 && edges > RELEASE_EDGES) begin
-        if (history[edges - SYNC_EDGES - 1] || edges == RELEASE_EDGES + PRECHARGE_CLOCKS)
+        if (sampled || edges == RELEASE_EDGES + PRECHARGE_CLOCKS)
           run_edge = edges;
       end
     end
+
+  always @(negedge clk or posedge pd or posedge por or negedge ok) begin
+    run_seen = !(pd || por || !ok) && run_edge != 0;
+    sampled = !(pd || por || !ok) && charged;
+  end
 
   function automatic logic [11:0] expected();
     logic [7:0] enables;
@@ -69,7 +77,7 @@ module sequencer_tb;
       for (int k = 1; k < 8; k++)
         enables[k] = edges >= run_edge + FIRST_STEP + NEXT_STEP * (k - 1);
     end
-    return {released && run_edge == 0, run_edge != 0, enables, enables[7], !released};
+    return {!(pd || por || !ok) && run_edge == 0, run_seen && !(clk && edges == run_edge + 1), enables, enables[7], pd || por};
   endfunction
 
   // comparison
@@ -103,7 +111,7 @@ module sequencer_tb;
     compare("after the falling edge");
   end
 
-  always @(posedge pd or posedge por) begin
+  always @(posedge pd or posedge por or negedge ok) begin
     #1;
     compare("after reset assertion");
   end
@@ -164,20 +172,21 @@ module sequencer_tb;
       clocks(1);
     end
 
-    expect_count("disch after release", disch_clocks, RELEASE_EDGES);
+    expect_count("disch after release", disch_clocks, 0);
     expect_count("pre", pre_clocks,
-                 delay == NEVER ? PRECHARGE_CLOCKS :
-                 delay == BEFORE_RELEASE ? 1 :
-                 delay + 1 < PRECHARGE_CLOCKS ? delay + 1 : PRECHARGE_CLOCKS);
+                 delay == NEVER ? RELEASE_EDGES + PRECHARGE_CLOCKS :
+                 delay < RELEASE_EDGES ? RELEASE_EDGES + 1 :
+                 delay + 1 < RELEASE_EDGES + PRECHARGE_CLOCKS ? delay + 1 : RELEASE_EDGES + PRECHARGE_CLOCKS);
     expect_count("en[0] alone", first_step_clocks, FIRST_STEP);
     expect_count("soft start", soft_start_clocks, FIRST_STEP + 6 * NEXT_STEP);
   endtask
 
-  int delay_list[] = '{BEFORE_RELEASE, 0, 1, 2, 3, 7, 12, 13, 14, 15, 16, 17, 30, NEVER};
+  int delay_list[] = '{BEFORE_RELEASE, 0, 1, 2, 3, 7, 12, 20, 21, 22, 23, 24, 25, 30, NEVER};
 
   initial begin
     pd = 1'b1;
     por = 1'b1;
+    ok = 1'b1;
     charged = 1'b0;
     clocks(2);
     por = 1'b0;
@@ -306,6 +315,67 @@ module sequencer_tb;
     charged = 1'b0;
     clocks(1);
     charged = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+
+    // a vdd18 sag: ok falls between edges, every output but disch falls at once,
+    // and the restart runs through release, precharge and soft start again
+    scenario = "ok low after done";
+    charged = 1'b1;
+    power_down(2);
+    pd = 1'b0;
+    clocks(SCENARIO_CLOCKS);
+    clear_counts();
+    ok = 1'b0;
+    clocks(3);
+    ok = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+    expect_count("pre after ok", pre_clocks, RELEASE_EDGES + 1);
+    expect_count("soft start after ok", soft_start_clocks, FIRST_STEP + 6 * NEXT_STEP);
+
+    scenario = "ok low during soft start";
+    clocks(1);
+    power_down(2);
+    pd = 1'b0;
+    clocks(12);
+    ok = 1'b0;
+    clocks(1);
+    ok = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+
+    scenario = "ok low during precharge";
+    charged = 1'b0;
+    power_down(2);
+    pd = 1'b0;
+    clocks(6);
+    ok = 1'b0;
+    clocks(2);
+    ok = 1'b1;
+    clocks(4);
+    charged = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+
+    scenario = "short ok pulse between edges";
+    ok = 1'b0;
+    #(PERIOD / 20);
+    ok = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+
+    scenario = "ok low through a power-down";
+    ok = 1'b0;
+    power_down(2);
+    pd = 1'b0;
+    clocks(5);
+    ok = 1'b1;
+    clocks(SCENARIO_CLOCKS);
+
+    scenario = "ok low at the falling edge after en[0]";
+    power_down(2);
+    pd = 1'b0;
+    repeat (RELEASE_EDGES + SYNC_EDGES) @(posedge clk);
+    @(negedge clk);
+    ok = 1'b0;
+    clocks(2);
+    ok = 1'b1;
     clocks(SCENARIO_CLOCKS);
 
     $display("sequencer_tb: %0d checks", checks);
