@@ -209,7 +209,7 @@ VDD18 first with PD low
    95.9%, as in a cold start. The powerdown bench at ff_hot (schematic) read 3.28 uA. Note that while VDD18 is
    up and VIN is absent, VDD18 draws about 6 uA through the 280 kohm delay resistor into the discharge device.
 
-Precharge comparator chatter (open)
+Precharge comparator chatter
    With a 10 us VIN ramp the precharge comparator, which has no hysteresis, toggled 228 times between 33.4 and
    39.0 us while CF sat at VIN/2, switching segment 1 of S1 and S4 on and off until EN[0] rose. A weak PMOS that
    latched the comparator's first trip until PRE fell was tried. It ended the precharge at VCF 1.26 V instead of
@@ -218,3 +218,119 @@ Precharge comparator chatter (open)
    instead of 64.0 us at tt (startup bench, schematic), which would have eaten the 2 us of margin at ss_hot, so
    the latch was removed. The toggling finishes the charge in steps against that drop and stops when the
    sequencer leaves the precharge. CF stays at VIN/2 and no limit is broken, so the case is left open.
+
+Review of the first circuit
+---------------------------
+
+The entries below come from the cases R18 to R23 of the design review. Runs are schematic-level ngspice runs
+(block decks or the named bench) unless stated.
+
+First phase 2 after the precharge
+   With RUN rising just after a rising CLK edge, CF at 1.45 V was put straight across the empty CO through
+   segment 1 of S2 and S4, and the first_phase bench at tt read CFB at -661 mV. RUN now rises on a falling CLK
+   edge, so phase 1 leads, and drops over the next CLK high, so CO receives two phase 1 periods before the first
+   phase 2.
+
+Phase 1 first was not enough
+   With RUN on the falling edge alone, CFB still reached -323 mV at ss_hot, because segment 1 alone fills CO
+   to 0.59 V of its 1.25 V in one phase 1. The skipped first phase 2 and a precharge that ends at 0.95 VIN/2
+   bring it to -212 mV (first_phase bench, ss_hot).
+
+Well forward bias at the phase edges (open)
+   After the first-phase fix the cold start still reads 340 to 613 mV of forward bias from a middle-switch
+   p-well to its n+ terminal. At each phase 1 to 2 edge CFB falls by about VOUT within a few nanoseconds, and the
+   p-well of S3, coupled to both n+ terminals and to the deep n-well, follows only part of the way until the
+   selector pulls it down. Several pF of junction capacitance would need amperes from the 60 um selectors, so a
+   larger selector does not remove it. The row stays listed as unmet.
+
+VDD18 sag with the sequencer running
+   A sag to 1.13 V at ff_hot raised OKB at 1.168 V and stopped the phases, but the power-on reset never asserted,
+   so RUN and EN[7:0] stayed high and all eight segments restarted without a precharge (sag bench). OKB now
+   resets the sequencer through a thick-oxide inverter on VDD18, and DISCH, which enables the detector, follows
+   PD and the power-on reset alone, since a detector disabled by its own stop would hold the reset for ever.
+
+Precharge comparator sensing CFT
+   The comparator sensed CFT, which carries the drop across S1, so at tt it first tripped at a VCF of 1.264 V
+   and then toggled until PRE fell (precharge bench). It now compares CFT/1.9 with VIN/4 + CFB/2, which trips at
+   CFT - CFB = 0.95 VIN/2, and a NAND latch holds the first trip, which also opens the precharge switches.
+
+Precharge length set the cold start
+   With the comparator fixed, settling at ss_hot was still 72.0 us, because segment 1's S1 took 25 us to charge
+   CF. A second path of the same size inside the comparator cell halves the precharge (12.9 us at ss_hot), and
+   the precharge peak at ff_cold is 436 mA (precharge bench).
+
+Failed measure voided a block run
+   The first precharge bench counted CHARGED rises with numbered meas statements, so the absent second rise
+   failed its measure and signoff voided the run. The bench counts rises from the waveform vector.
+
+Port nets are named in the level above
+   The whole-macro sag deck probed v(xdut.xcore.okb) and found no vector, because a net on a subcircuit port
+   takes the name of the level above. The deck probes v(xdut.okb).
+
+Clock NOR output over its rating
+   At ff and -20 C a NOR output of the non-overlap clock reached 1.959 V in a cold start, above the 1.95 V
+   rating, because the clock's PMOS at the output and stack nodes left floating high were kicked through gate
+   capacitance by fast input edges (clock_kick case deck). The clock PMOS sits at the rail and RUNB at the
+   output, and each stack node and RUNB carry 100 fF, so the clock block peaks 25 mV above VDD18 against
+   62 mV before. The benches' 5 ns and 20 ns maximum steps under-resolve this kick: the case deck runs at 10 ps.
+
+Kit buffer inner node over the margin
+   With the clock fixed, the cold start and power-down at ff_cold and ff_hot read 99.3 to 99.9%, set by the
+   inner node of the sequencer's sky130_fd_sc_hd__buf_2 output buffers, which the 100 ps edge of the d_cosim
+   bridge kicks 57 mV above VDD18. In a block run at ff, -20 C and 1.89 V every buffer of the kit tried
+   (buf_1, buf_2, buf_4, buf_6, clkbuf_2) reached 1.945 to 1.976 V on such an edge, and a kit flip-flop's own
+   35 ps output edge took buf_2's inner node to 1.983 V. The kick is the input feedthrough of the kit's cells,
+   so the 99% margin rows of the cold start and power-down stay listed; the 100% rows are met with the bridge's
+   edge.
+
+Phases conducting unequally
+   At ss_cold phase 1 conducted 2.4 ns longer than phase 2, and the dead time ahead of phase 2 was 1.6 ns
+   longer, because S1 turns off one stage after S3. The RC delay ahead of phase 2 is a sixth shorter, which
+   leaves 1.0 ns and dead times of 7.6 to 8.0 ns (phases bench, ss_cold).
+
+Ripple read before the output settles (open)
+   The steady bench measures ripple from 20 to 40 us, while the difference between the two phases' output
+   levels is still settling from its initial conditions with a time constant of about 11 us. At ss_cold, VIN
+   3.0 V and 49% duty the ripple reads 88.2 mV in that window and 82.8 mV from 80 to 100 us (steady bench
+   copies of 100 us). The row is held in the 20 to 40 us window.
+
+Phases bench load below ground
+   Once deadtime.py judged S2 and S3 against their lower terminal, the phases bench read dead_ns of -1049 to
+   -1807 ns, because its 100 mA current-source load pulled VOUT to -0.91 V while RUN was low for 3 us, which
+   turned the off middle switches on against their gates at 0 V. The bench load is a resistor, and RUN comes
+   back after a falling CLK edge as the sequencer brings it (4.25 ns at tt).
+
+Model bench on the new dead-time interface
+   The model bench stopped with a TypeError after deadtime.py split the switch and phase intervals, because it
+   called the old phase_intervals. It takes the switch intervals first, and its test vectors carry the middle
+   switches' terminals.
+
+Layout
+------
+
+Via arrays lost to rounding
+   The first extraction of the segment found 610 nets against 7, and Magic reported uncontacted taps. A cut
+   array exactly one cut wide came out empty when floating-point rounding made its box slightly narrower than
+   the cut, and the cut count now allows 1 nm of rounding.
+
+Row taps against the p-well ring
+   DRC found li.3 and licon.2 errors where the row p-tap strips meet the p-well ring. The strip contacts now stop
+   short of the ring and both li shapes share one edge.
+
+Gate tab short of the gate bus
+   LVS found each main row's gates on a net of their own, apart from g. The met1 tab to the row's gate via
+   stopped at the diffusion edge, 0.2 um from the gate bus, which is legal spacing that DRC passes, and the tab
+   now overlaps the bus by 0.3 um. The planted layout fault is this slip.
+
+Extracted fingers one by one
+   Magic writes each of the 736 fingers as a device, 758 devices for the segment and about 10,600 for the
+   fourteen drawn segments of the core. The steady run at tt with that netlist took 51.8 minutes against 1.9
+   minutes on the schematic, and did not finish inside its 40-minute time-out. layout/merge_fingers.py merges
+   parallel fingers into one device with m, keeping every junction area and Magic's capacitance, and that
+   netlist ran in 2.4 minutes (0.3130 against 0.3132 ohm without straps). The configurations simulate the merged
+   netlist through their ``extracted`` key, which signoff matches against the schematic.
+
+Schematic junctions larger than the drawn ones
+   Magic gives ad = 1.51 um2 and pd = 10.4 um a finger side, against 4.0 um2 and 8.8 um in the first schematic.
+   The schematic cells carry the drawn figures, and the well junction cell takes the drawn deep n-well
+   (10425 um2, 448 um) and n+ areas.

@@ -83,8 +83,12 @@ ngspice runs. Results name the bench and corner; where a case is not yet covered
    * - R11
      - C-only extraction leaves out the segment's strap resistance and the deep n-well diode.
      - minor
-     - The layout script will compute the strap resistance; the diode and npn stay in the level above.
-     - not built yet (the drawn segment is listed in signoff/pending).
+     - The layout script computes the strap resistance from the drawn geometry and the sheet and contact
+       resistances of Magic's sky130A technology file (31.8 mohm on the a side, 31.5 mohm on the b side, of
+       which 17 mohm is contact), and the slice carries it as kit metal4 resistors. The deep n-well diode and
+       the npn stay in the level above, sized from the drawn deep n-well and n+ areas.
+     - steady bench at tt, VIN 3.0 V, 100 mA: R_OUT 0.3132 ohm on the schematic without straps, 0.3130 ohm
+       with the extracted segment without straps, 0.3175 ohm with the extracted segment and the straps.
    * - R12
      - CI time underestimated.
      - minor
@@ -139,9 +143,10 @@ that shows it.
      - The dead time counted a middle switch as on only above VOUT plus a threshold, so S3 and S4 could conduct
        together while dead_ns still passed.
      - serious
-     - deadtime.py counts S2, S3 and S4 as on while the gate is more than 0.5 V above GND, and S1 while its gate
-       is more than 0.5 V below VIN, on both edges.
-     - phases bench; the measurement's tests include an overlap case.
+     - deadtime.py counts S4 as on while its gate is more than 0.5 V above GND, S2 and S3 while the gate is
+       more than 0.5 V above the lower of their two terminals (see R18), and S1 while its gate is more than
+       0.5 V below VIN, on both edges.
+     - phases bench; the measurement's tests include an overlap case and a terminal below ground.
    * - R17
      - Ripple depends on the CLK duty cycle, I_O (t1 - t2)/(2 CO), 0.5 mV per ns at 100 mA, and the port table
        gave no duty-cycle limit.
