@@ -300,6 +300,19 @@ Phases bench load below ground
    turned the off middle switches on against their gates at 0 V. The bench load is a resistor, and RUN comes
    back after a falling CLK edge as the sequencer brings it (4.25 ns at tt).
 
+CF drifting below ground in power-down
+   The new CFB row failed in the powerdown bench at ss_cold (-368 mV) and ff_cold (-326 mV) with every switch
+   off. CF floats in power-down, and as the discharge switch empties CO its top plate is dragged down with VOUT
+   through the junction capacitance of S2, so both plates fall by the same amount and CFB went below ground
+   10 us after PD. A 10 um thick-oxide NMOS on DISCH holds CFB at ground in reset, as the discharge switch holds
+   VOUT, and CF keeps its charge for the next wake-up.
+
+Probe on a net that segment 1 lacks
+   The cold start's well probe read the middle switches' terminals a2, b2, a3 and b3 inside every slice, and
+   ngspice stopped at the measure of segment 1, whose schematic slice had no such nets, after the whole 100 us
+   run. Segment 1 now carries straps scaled from the drawn segment by width, so its switch terminals have the
+   same names.
+
 Model bench on the new dead-time interface
    The model bench stopped with a TypeError after deadtime.py split the switch and phase intervals, because it
    called the old phase_intervals. It takes the switch intervals first, and its test vectors carry the middle

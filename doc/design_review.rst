@@ -154,3 +154,83 @@ that shows it.
      - CLK duty cycle specified as 49% to 51% (README port table). The project's own row ripple_duty runs the
        ripple at both limits.
      - steady bench at duty 0.49 and 0.51, VIN 2.5 V, 100 mA.
+
+Review of the first circuit
+---------------------------
+
+The netlists and benches of the first whole circuit, which met every row at four corners, were read again to
+find what the benches did not exercise, and the lock gained the corner ff_cold (ff, 1.89 V, -20 C, VIN 3.0 V,
+low passives). Each case was taken to the shortest run that shows it. The figures before are from block runs
+of that circuit; the figures after are from the CI run named in the README unless a block run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and result
+   * - R18
+     - RUN rose just after a rising CLK edge, so phase 2 came first after the precharge and put CF (1.45 V)
+       across the empty CO through segment 1 of S2 and S4. CFB fell to -661 mV (first_phase bench, tt).
+     - serious
+     - RUN rises on a falling CLK edge and drops over the next CLK high, so CO receives two phase 1 periods
+       before the first phase 2. The precharge ends at 0.95 VIN/2. deadtime.py judges S2 and S3 against the
+       lower of their two terminals. A clamp on DISCH holds CFB at ground in power-down, where the floating CF
+       had followed VOUT down to -368 mV at ss_cold (powerdown bench).
+     - rows first_phase_cfb, cfb_floor_startup, cfb_floor_powerdown and cfb_floor_steady (at least -300 mV)
+       and well_forward (at most 300 mV). first_phase bench: -147 to -212 mV over the five corners. The
+       well forward bias reads 340 to 613 mV (start-up bench, five corners) and is listed as unmet, because
+       it comes from the S3 p-well lagging every phase 1 to 2 edge, not only the first.
+   * - R19
+     - A VDD18 sag into the window between the VDD18 detector (OKB at 1.167 V at ff_hot) and the power-on reset
+       (1.0 V) stopped the phases with RUN and EN[7:0] high, so the restart skipped the precharge and soft start
+       (sag bench, ff_hot, sag to 1.13 V).
+     - serious
+     - OKB resets the sequencer through a thick-oxide inverter on VDD18. DISCH, which enables the detector,
+       follows PD and the power-on reset alone.
+     - sag bench at every corner: rows sag_run_stop and sag_outputs_stop (every sequencer output below 0.1 V
+       once OKB has been asserted for 300 ns), sag_restart_precharge and sag_restart_soft_start. The
+       whole-macro sag at tt (``make sag``) peaked at 463 mA on the restart, the soft start's own peak.
+       Power-on reset levels in 20 mismatch samples (por bench): release 1.436 to 1.459 V, assert 1.197 to
+       1.355 V.
+   * - R20
+     - The precharge comparator sensed CFT, which carries S1's drop, so it tripped at VCF 1.264 V at tt and
+       then toggled, and the precharge ended on whichever clock sampled it high. Settling had under one clock
+       of margin (78.0 us at ss_hot against 80 us).
+     - serious
+     - The comparator compares CFT/1.9 with VIN/4 + CFB/2, which trips at CFT - CFB = 0.95 VIN/2, and a latch
+       holds its first trip. A second S1-sized path in the comparator cell halves the precharge. Steps stay
+       four clocks apart.
+     - precharge bench at every corner and 20 mismatch samples: rows precharge_trip and
+       precharge_trip_mismatch (0.90 to 0.98 of VIN/2) and precharge_single_trip. Trip 0.932 to 0.940 of
+       VIN/2 over the corners, 0.918 to 0.946 over the samples. Row coldstart_settle_margin holds settling to
+       72 us.
+   * - R21
+     - ripple_duty ran at VIN 2.5 V only, and the two phases conducted unequally: phase 1 2.4 ns longer at
+       ss_cold (phases bench). At ss_cold, VIN 3.0 V and 49% duty the ripple read 89.3 mV.
+     - serious
+     - ripple_duty runs at VIN 2.5 and 3.0 V. The RC delay ahead of phase 2 is a sixth shorter, which leaves
+       1.0 ns between the phases at ss_cold and dead times of 7.6 to 8.0 ns.
+     - steady bench at both VIN and duty limits at every corner. The bench reads 88.2 mV at ss_cold, VIN 3.0 V,
+       49% duty in its 20 to 40 us window, and 82.8 mV after settling (open, in the design notes).
+   * - R22
+     - One parameterised middle-switch cell served two widths, hid its p-well and took 9.965 um fingers under
+       the 10 um model-bin edge.
+     - moderate
+     - arosc_seg_mid (segments 2 to 8, with its last driver stage, the p-well as a pin) is drawn; segment 1's
+       arosc_sw_mid_first stays schematic; the npn and deep n-well diode are in the slice. Fingers are 10 um.
+     - arosc_segment configuration: zero DRC errors in Magic and KLayout, LVS match, output resistance with
+       the extracted segment at every corner; the planted fault fault_layout_segment is caught by LVS.
+   * - R23
+     - At ff_cold the cold start and power-down read 100.46% and 100.43% of the rating: the non-overlap NOR's
+       output q1 was kicked to 1.959 V. stress_pct at ff_hot had 2 mV of margin.
+     - serious
+     - The NOR's clock PMOS sits at the rail and RUNB at the output, and the stack nodes and RUNB carry
+       100 fF. Every row runs at five corners.
+     - clock block deck at ff_cold: the clock peaks 25 mV above VDD18 (62 mV before). Steady at ff_cold:
+       98.4% (99.65% before). The cold start and power-down at the fast corners stay at 99.3 to 99.9%, set by
+       the kit buffers' inner node, so the 99% rows rating_margin_startup and rating_margin_powerdown are
+       listed as unmet; the 100% rows are met.

@@ -30,6 +30,8 @@ xls_en5 vin vdd18 gnd en5 e5 e5b arosc_level_shifter
 xls_en6 vin vdd18 gnd en6 e6 e6b arosc_level_shifter
 xls_en7 vin vdd18 gnd en7 e7 e7b arosc_level_shifter
 xdisch vout gnd dischh arosc_discharge
+* cf bottom plate held at ground in reset, since a floating cf follows vout down as the discharge empties co
+xclamp cfb dischh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
 
 * precharge of cf to 0.95 vin/2 through segment 1 of s1 and s4, and the comparator's own s1 path, before the phases start
 xls_pre vin vdd18 gnd pre preh prehb arosc_level_shifter

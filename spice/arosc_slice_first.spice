@@ -20,10 +20,17 @@ cg4 g4 gnd 0.5p
 
 * switches
 xs1 vin cft1 g1 arosc_sw_high wt={ws1} lch={ls1}
-xs2 cft2 out2 g2 pw2 arosc_sw_mid_first
-xs3 cfb3 out3 g3 pw3 arosc_sw_mid_first
-* well junctions scaled from the drawn segment by width
-xj2 vin gnd cft2 out2 pw2 arosc_mid_junctions area=4844 pj=300 emitter=516
-xj3 vin gnd cfb3 out3 pw3 arosc_mid_junctions area=4844 pj=300 emitter=516
+xs2 a2 b2 g2 pw2 arosc_sw_mid_first
+xs3 a3 b3 g3 pw3 arosc_sw_mid_first
 xs4 cfb4 gnd4 g4 arosc_sw_low wt={ws4}
+
+* well junctions scaled from the drawn segment by width
+xj2 vin gnd a2 b2 pw2 arosc_mid_junctions area=4844 pj=300 emitter=516
+xj3 vin gnd a3 b3 pw3 arosc_mid_junctions area=4844 pj=300 emitter=516
+
+* straps scaled from the drawn segment by width, 68.4 and 67.7 mohm
+rsa2 cft2 a2 sky130_fd_pr__res_generic_m4 w=100 l=145.7
+rsb2 b2 out2 sky130_fd_pr__res_generic_m4 w=100 l=144.4
+rsa3 cfb3 a3 sky130_fd_pr__res_generic_m4 w=100 l=145.7
+rsb3 b3 out3 sky130_fd_pr__res_generic_m4 w=100 l=144.4
 .ends

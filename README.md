@@ -8,8 +8,9 @@ in phase 1 S1 and S3 place CF in series with the output, in phase 2 S2 and S4 pl
 
 ```
  CLK --> non-overlap clock (VDD18) --> level shifters --> gated, tapered drivers (VIN) --> S1..S4, 8 segments each
- PD, POR --> sequencer RTL (VDD18) --> RUN, EN[7:0], DISCH, DONE --> level shifters, clock, discharge, PGOOD
- VDD18 --> replica level shifter (VIN) --> OKB, both phases off while VDD18 is too low for the shifters
+ PD, POR, OKB --> sequencer RTL (VDD18) --> PRE, RUN, EN[7:0], DISCH, DONE --> level shifters, clock, discharge, PGOOD
+ VDD18 --> replica level shifter (VIN) --> OKB, both phases off and the sequencer reset while VDD18 is too low
+ CFT - CFB --> precharge comparator (VIN), latched --> CHARGED
  VIN, VDD18 --> VIN-valid and VDD18 level detectors --> POR
  VOUT --> res_high_po divider --> comparator (VIN) <-- VREF,  AND DONE --> PGOOD
 
@@ -22,8 +23,17 @@ in phase 1 S1 and S3 place CF in series with the output, in phase 2 S2 and S4 pl
 
 The middle switches S2 and S3 are NMOS in deep n-well whose p-wells follow their lower terminal. Segment 1 of
 each switch is a sixteenth of its width and segments 2 to 8 share the rest equally. After power-down is released
-the sequencer enables segment 1, segment 2 eight clocks later and every further segment four clocks after the one
-before, which bounds the inrush of a cold start.
+the sequencer precharges CF to 0.95 VIN/2 through segment 1 of S1 and S4, ended by a latched comparator across
+CF, then starts the phases with phase 1 on a falling CLK edge and enables every further segment four clocks
+after the one before, which bounds the inrush of a cold start. A VDD18 sag that the VIN-domain detector sees
+stops the phases and resets the sequencer, so every restart goes through the precharge and the soft start.
+
+Segments 2 to 8 of S2 and S3 are one drawn cell, arosc_seg_mid (736 fingers of 10 um in a p-well over deep
+n-well, the two well selectors and the last driver stage, 176.65 x 72.25 um, 12,763 um2). The macro is
+simulated with its extracted netlist and with the strap resistance that the layout script computes from the
+drawn geometry (31.8 and 31.5 mohm a side).
+
+![drawn middle-switch segment](doc/arosc_seg_mid.png)
 
 ## Ports
 
@@ -122,16 +132,14 @@ pass on the design and fail on the copy.
 | fault_logic_sequencer | the soft-start step compare loses its "- 1", so EN[2] to EN[7] come 5 clocks apart | logic_bench |
 | fault_circuit_dead_time | the non-overlap clock's delay inverters take the NOR outputs ahead of the RC delay | nonoverlap |
 | fault_circuit_model | the discharge switch takes the inverted DISCH, so it loads VOUT while the converter runs (the model bench at tt read a standby current of 14.1 mA against 0.93 mA, schematic) | noload_current |
-
-The drawn middle-switch segment with its configuration of kind analog, and the planted layout fault that needs
-it, are not built yet. They are listed in signoff/pending, which CI prints, and the output-resistance row is met
-on the schematic, not yet with the extracted segment.
+| fault_layout_segment | the metal1 tab from each main row of the drawn segment to its gate via stops 0.2 um short of the gate bus, which DRC allows, so the fingers' gates float | lvs of arosc_segment |
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, OpenVAF, OpenROAD with OpenROAD-flow-scripts
-($FLOW_HOME), the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy and pytest, and `signoff`, the sign-off
-command installed on the project's machines. matplotlib is needed only to redraw the efficiency plot. `signoff run` judges every row of the specification; only a run
+($FLOW_HOME), Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy, pytest and
+gdstk, and `signoff`, the sign-off command installed on the project's machines. matplotlib is needed only to
+redraw the efficiency plot, and KLayout's Python module ($PYTHON_EXE) only to redraw the segment's picture. `signoff run` judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -149,8 +157,11 @@ All tests and every sign-off configuration, as CI runs them:
 make test
 ```
 
-`make sizing` regenerates the switch sizing tables and prints the widths (see sizing/README.md), and
-`make supplies` runs the supply-ramp bench once at the typical corner.
+`make layout` draws the segment (build/layout/arosc_seg_mid.gds) and writes its merged extracted netlist,
+`make sizing` regenerates the switch sizing tables and prints the widths (see sizing/README.md),
+`make supplies` runs the supply-ramp bench once at the typical corner, `make sag` runs a VDD18 sag on the whole
+macro at the typical corner, and `make crossings` runs the phases, detector, vin_detect and por benches at the
+sf and fs process crossings, cold and hot.
 
 ## Layout of the repository
 
@@ -160,6 +171,7 @@ make test
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches and their Python measurements |
 | sizing/ | device tables and the switch sizing |
+| layout/ | the gdstk script of the drawn segment, its picture, and the finger merge of its extraction |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds their inputs |
 | doc/ | design review and design notes |
