@@ -318,6 +318,27 @@ Model bench on the new dead-time interface
    called the old phase_intervals. It takes the switch intervals first, and its test vectors carry the middle
    switches' terminals.
 
+Process crossings
+-----------------
+
+``make crossings`` runs the phases, detector, vin_detect and por benches at sf and fs, each at -20 and 85 C, with
+VDD18 at 1.71 V and VIN at 2.5 V (schematic, no mismatch). The run of the design as committed with this note
+gave:
+
+=========  ===============  ======================  ============  ========================
+crossing   dead time (ns)   detector margin (mV)    VIN valid     reset release / assert
+=========  ===============  ======================  ============  ========================
+sf_cold    6.08 to 6.45     200 (2.5 V), 286 (3 V)  2.057 V       1.619 V / 1.539 V
+sf_hot     5.21 to 5.53     269, 360                1.741 V       1.262 V / 1.106 V
+fs_cold    3.75 to 5.04     281, 375                2.129 V       1.566 V / 1.450 V
+fs_hot     2.64 to 4.41     362, 460                1.821 V       no assert
+=========  ===============  ======================  ============  ========================
+
+Power-on reset at fs, 85 C (open)
+   At fs and 85 C the power-on reset did not assert while VDD18 fell from 1.71 V to 0.5 V in 200 us, so the por
+   bench's assert measure found nothing. It asserts at the five corners and the three other crossings. The case
+   is listed in signoff/pending and is not mended yet.
+
 Layout
 ------
 
