@@ -65,14 +65,14 @@ meas tran okb_release when v(okb)=$&vin_half fall=1 from=$&okb_assert
 meas tran okb_assert_v find v(vdd18) at=$&okb_assert
 meas tran okb_release_v find v(vdd18) at=$&okb_release
 let held = okb_assert + 300n
-let outputs_max = 0
-foreach output run pre done en0 en1 en2 en3 en4 en5 en6 en7
+meas tran run_max max v(run) from=$&held to=$&okb_release
+let outputs_max = run_max
+foreach output pre done en0 en1 en2 en3 en4 en5 en6 en7
   meas tran output_max max v($output) from=$&held to=$&okb_release
   if output_max > outputs_max
     let outputs_max = output_max
   end
 end
-meas tran run_max max v(run) from=$&held to=$&okb_release
 
 * power-on reset over the sag, where it asserts at all
 let missing = -1

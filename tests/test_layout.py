@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import gdstk
@@ -115,3 +116,17 @@ def test_plot_of_the_cell(tmp_path):
     box = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
     assert area == pytest.approx((box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
     assert (tmp_path / "segment.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_slice_straps_carry_the_layout_figures():
+    _, geometry = segment.draw()
+    kit = segment.kit_resistances()
+    drawn = {net: segment.strap_ohm(geometry, net, kit)[0] for net in ("a", "b")}
+    slice_text = (ROOT / "spice" / "arosc_slice.spice").read_text()
+    for side in ("a", "b"):
+        for switch in (2, 3):
+            match = re.search(rf"^rs{side}{switch} .* sky130_fd_pr__res_generic_m4 w=(\S+) l=(\S+)$", slice_text,
+                              re.MULTILINE)
+            assert match, f"rs{side}{switch}"
+            ohm = 0.047 * float(match.group(2)) / float(match.group(1))
+            assert ohm == pytest.approx(drawn[side], rel=0.02)

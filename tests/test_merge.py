@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -72,23 +71,6 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt cell a\n.ends\n")
     assert merge_fingers.main([str(empty), str(tmp_path / "out.spice")]) != 0
-
-
-def test_slice_straps_carry_the_layout_figures():
-    spec = __import__("importlib.util").util.spec_from_file_location("segment", ROOT / "layout" / "arosc_seg_mid.py")
-    segment = __import__("importlib.util").util.module_from_spec(spec)
-    spec.loader.exec_module(segment)
-    _, geometry = segment.draw()
-    kit = segment.kit_resistances()
-    drawn = {net: segment.strap_ohm(geometry, net, kit)[0] for net in ("a", "b")}
-    slice_text = (ROOT / "spice" / "arosc_slice.spice").read_text()
-    for side, net in (("a", "a"), ("b", "b")):
-        for switch in (2, 3):
-            match = re.search(rf"^rs{side}{switch} .* sky130_fd_pr__res_generic_m4 w=(\S+) l=(\S+)$", slice_text,
-                              re.MULTILINE)
-            assert match, f"rs{side}{switch}"
-            ohm = 0.047 * float(match.group(2)) / float(match.group(1))
-            assert ohm == pytest.approx(drawn[net], rel=0.02)
 
 
 def test_command_line(tmp_path):
