@@ -66,7 +66,8 @@ set num_threads=1
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 set filetype=binary
-write stress.raw
+shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
+source stress_write.cir
 
 * final value and settling
 meas tran vin_end avg v(vin) from=90u to=100u

@@ -67,7 +67,8 @@ vpar_vin par_vin 0 {vin}
 set num_threads=1
 run
 set filetype=binary
-write stress.raw
+shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
+source stress_write.cir
 let il = v(par_iload)[0]
 meas tran vin_avg avg v(vin) from=20u to=40u
 meas tran vout_avg avg v(vout) from=20u to=40u

@@ -243,14 +243,7 @@ def peak_differences(waves, first_rows, second_rows):
     return peak, when
 
 
-def worst_stress(devices, vectors, start):
-    time = np.asarray(vectors["time"].real)
-    first = int(np.searchsorted(time, start, side="left"))
-    if first >= len(time):
-        raise StressError(f"no time points at or after {start:g} s")
-    table = vectors.table.real[first:]
-    time = time[first:]
-
+def rated_checks(devices):
     checks = []
     for device in devices:
         for (label_a, node_a), (label_b, node_b), rating in terminal_pairs(device):
@@ -259,8 +252,26 @@ def worst_stress(devices, vectors, start):
             checks.append((device, label_a, label_b, node_a, node_b, rating))
     if not checks:
         raise StressError("no rated device terminals found in the netlist")
-
     nodes = sorted({node for check in checks for node in check[3:5]} - {GROUND})
+    return checks, nodes
+
+
+def write_command(devices, raw):
+    """ngspice control block that writes the rated terminals' nodes alone to the raw file."""
+    _, nodes = rated_checks(devices)
+    vectors = " ".join(f"v({node})" for node in nodes)
+    return f"* rated device terminals, written by benches/stress.py\n.control\nwrite {raw} {vectors}\n.endc\n"
+
+
+def worst_stress(devices, vectors, start):
+    time = np.asarray(vectors["time"].real)
+    first = int(np.searchsorted(time, start, side="left"))
+    if first >= len(time):
+        raise StressError(f"no time points at or after {start:g} s")
+    table = vectors.table.real[first:]
+    time = time[first:]
+
+    checks, nodes = rated_checks(devices)
     missing = [node for node in nodes if node not in vectors.columns]
     if missing:
         shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
@@ -303,9 +314,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="worst device terminal voltage against its rating")
     parser.add_argument("start", nargs="?", default=0.0, type=rawfile.parse_time,
                         help="ignore the waveforms before this time (seconds, SPICE suffixes allowed)")
+    parser.add_argument("--write-command", metavar="RAW",
+                        help="print the ngspice control block that writes the rated nodes to RAW, and stop")
+    parser.add_argument("--out", help="write that control block to this file instead of standard output")
+    parser.add_argument("--folder", help="run folder with run.sp and cells.spice (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
 
-    folder = os.environ.get("SIGNOFF_DIR")
+    folder = options.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("stress: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
@@ -315,6 +330,13 @@ def main(arguments=None):
         devices = flatten(top, globals_)
         if not devices:
             raise StressError("no kit devices found in the netlist")
+        if options.write_command:
+            block = write_command(devices, options.write_command)
+            if options.out:
+                Path(options.out).write_text(block)
+            else:
+                print(block, end="")
+            return 0
         vectors = rawfile.read(folder / "stress.raw")
         if "time" not in vectors:
             raise StressError("stress.raw has no time vector")

@@ -79,7 +79,8 @@ set num_threads=1
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 set filetype=binary
-write stress.raw
+shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
+source stress_write.cir
 
 * A failed meas keeps the value that its vector already holds, so every
 * result is preset to a sentinel and printed only if it was overwritten.

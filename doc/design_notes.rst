@@ -57,6 +57,14 @@ Start-up bench past its time-out
    (``.save nointernals``) did not shorten the run, and it also dropped the standard cells' inner nets
    (a_27_47#), which the stress measurement needs, so the benches save every node as before.
 
+Raw files filled the CI disk
+   A CI run of the drawn-segment version stopped after 13 minutes with no space left on the device. Each stress
+   bench wrote every vector to its raw file: 1983 at the steady bench, 1620 of them the models' internal body
+   nodes, 240 MB a steady run, 810 MB a cold start and 15 GB for the whole specification check. stress.py now
+   prints an ngspice ``write`` command naming the rated devices' terminal nodes alone, read from the run's own
+   netlist, and each stress bench sources it after its run: 363 vectors and 39 MB a steady run, 397 vectors at the
+   cold start. The steady runs at tt read the same stress figures as before (93.70 to 93.92%).
+
 Power-good comparator
 ---------------------
 

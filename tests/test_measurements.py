@@ -218,6 +218,36 @@ def test_stress_command_line(tmp_path):
     assert figures(result.stdout) == {"stress_pct": pytest.approx(90.0, abs=0.01)}
 
 
+def test_write_command_lists_rated_nodes(tmp_path, monkeypatch, capsys):
+    folder = stress_folder(tmp_path, [])
+    code, out, _ = run_stress(folder, monkeypatch, capsys, "--write-command", "stress.raw")
+    assert code == 0
+    lines = out.splitlines()
+    assert lines[1:4:2] == [".control", ".endc"]
+    words = lines[2].split()
+    assert words[:2] == ["write", "stress.raw"]
+    # every rated terminal once, no ground, nothing else
+    assert sorted(words[2:]) == sorted(f"v({node})" for node in STRESS_NODES)
+
+
+def test_write_command_fails_on_garbled_netlist(tmp_path, monkeypatch, capsys):
+    folder = stress_folder(tmp_path, [], replace=("meas_inv wn=2", "meas_absent wn=2"))
+    code, out, err = run_stress(folder, monkeypatch, capsys, "--write-command", "stress.raw")
+    assert code != 0 and "write" not in out and err.strip()
+
+
+def test_write_command_in_ngspice(tmp_path):
+    """The printed block, sourced after a run, writes the rated nodes alone, no model-internal ones."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (tmp_path / "run.sp").write_text((CASES / "stress_write_run.sp").read_text())
+    (tmp_path / "cells.spice").write_text(f".lib {kit} tt\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "ROOT": str(ROOT)})
+    assert (tmp_path / "stress.raw").exists(), result.stdout[-2000:]
+    vectors = rawfile.read(tmp_path / "stress.raw")
+    assert sorted(set(vectors.columns) - {"time"}) == ["a", "vdd", "x1.n1", "y"]
+
+
 # dead time
 
 def on_level(time, intervals):
