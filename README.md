@@ -52,7 +52,7 @@ drawn geometry (31.8 and 31.5 mohm a side).
 ## Results
 
 Every figure below is from transistor-level simulation in ngspice, in the `.ci/run` of 2026-12-21 on a clean
-clone of main (commit 9cd11e6, 8 cores, empty HOME), which took 27 minutes. Segments 2 to 8 of S2 and S3 are
+clone of main (commit 863c5db, 8 cores, empty HOME), which took 26.5 minutes. Segments 2 to 8 of S2 and S3 are
 simulated from their extracted layout (Magic, capacitance only, parallel fingers merged, with the strap
 resistance of the layout script as kit metal resistors); every other block is its schematic, with estimated
 wire loads. signoff prints "met on the schematic" for every row of signoff/arosc.toml because of those other
@@ -178,7 +178,7 @@ A typical-corner cold start, printing its figures:
 make startup-tt
 ```
 
-All tests and every sign-off configuration, as CI runs them (27 minutes on 8 cores in the run above):
+All tests and every sign-off configuration, as CI runs them (26.5 minutes on 8 cores in the run above):
 
 ```
 make test
