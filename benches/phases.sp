@@ -64,12 +64,18 @@ vpar_vin par_vin 0 {vin}
 .ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
 + v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
 .tran 1n 16u 0 2n uic
-.save v(vin) v(cft) v(cfb) v(vout) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
 
 .control
 set num_threads=1
+* supplies, plates and every segment's four gates
+save v(vin) v(cft) v(cfb) v(vout)
+foreach seg 1 2 3 4 5 6 7 8
+  foreach gate 1 2 3 4
+    save v(xcore.xseg{$seg}.g{$gate})
+  end
+end
 run
 set filetype=binary
-write phases.raw v(vin) v(cft) v(cfb) v(vout) v(xcore.xseg1.g1) v(xcore.xseg1.g2) v(xcore.xseg1.g3) v(xcore.xseg1.g4) v(xcore.xseg2.g1) v(xcore.xseg2.g2) v(xcore.xseg2.g3) v(xcore.xseg2.g4) v(xcore.xseg3.g1) v(xcore.xseg3.g2) v(xcore.xseg3.g3) v(xcore.xseg3.g4) v(xcore.xseg4.g1) v(xcore.xseg4.g2) v(xcore.xseg4.g3) v(xcore.xseg4.g4) v(xcore.xseg5.g1) v(xcore.xseg5.g2) v(xcore.xseg5.g3) v(xcore.xseg5.g4) v(xcore.xseg6.g1) v(xcore.xseg6.g2) v(xcore.xseg6.g3) v(xcore.xseg6.g4) v(xcore.xseg7.g1) v(xcore.xseg7.g2) v(xcore.xseg7.g3) v(xcore.xseg7.g4) v(xcore.xseg8.g1) v(xcore.xseg8.g2) v(xcore.xseg8.g3) v(xcore.xseg8.g4)
+write phases.raw
 .endc
 .end
