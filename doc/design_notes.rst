@@ -64,6 +64,9 @@ Raw files filled the CI disk
    prints an ngspice ``write`` command naming the rated devices' terminal nodes alone, read from the run's own
    netlist, and each stress bench sources it after its run: 363 vectors and 39 MB a steady run, 397 vectors at the
    cold start. The steady runs at tt read the same stress figures as before (93.70 to 93.92%).
+   A first version redirected the command's output with ``>`` after ``shell``; ngspice takes that redirection for
+   itself, so the file came out empty and the stress measurement found no raw file. stress.py now writes the
+   file itself (``--out``).
 
 Power-good comparator
 ---------------------
