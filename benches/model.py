@@ -30,12 +30,17 @@ CO = 100e-9
 ESR_F = 50e-3
 ESR_O = 50e-3
 
+LIGHT = 0.01
+SWEEP = np.geomspace(1e-3, LOAD, 25)
+
 # run lengths in clock periods, the clock starting at 1 us
+# CF settles over about five periods because CO takes twenty times its share of each phase's charge,
+# so the light-load runs last forty periods and measure the last ten
 STEADY_PERIODS = 20
 LOADED_PERIODS = 6
 LOADED_MEASURED = 3
-NOLOAD_PERIODS = 7
-NOLOAD_MEASURED = 4
+LIGHT_PERIODS = 40
+LIGHT_MEASURED = 10
 STEP_AT = 2e-6
 STEP_EDGE = 10e-9
 STEP_STOP = 8e-6
@@ -107,6 +112,21 @@ def output_resistance(vin, vout, current, ratio=RATIO):
     if not current > 0:
         raise ModelBenchError(f"load current {current!r} A is not positive")
     return (ratio * vin - vout) / current
+
+
+def transistor_efficiency(vout, load, power_in):
+    if not (load > 0 and power_in > 0 and vout > 0):
+        raise ModelBenchError(f"efficiency needs a positive load, output and input power, got {load!r} A, "
+                              f"{vout!r} V, {power_in!r} W")
+    efficiency = 100 * vout * load / power_in
+    if efficiency > 100:
+        raise ModelBenchError(f"efficiency {efficiency:.2f}% is over 100%")
+    return efficiency
+
+
+def write_table(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.6g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def error_pct(model, transistor):
@@ -300,6 +320,20 @@ rdis diss dis 50
             raise ModelBenchError(f"ngspice failed on {name}.sp (exit {process.returncode}):\n{tail}")
         return log
 
+    def run_all(self, names):
+        """Decks already written, one ngspice each at the same time."""
+        processes = [subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=subprocess.PIPE,
+                                      stderr=subprocess.STDOUT, text=True) for name in names]
+        logs = []
+        for name, process in zip(names, processes):
+            log = process.communicate()[0]
+            (self.folder / f"{name}.log").write_text(log)
+            if process.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+                tail = "\n".join(log.splitlines()[-15:])
+                raise ModelBenchError(f"ngspice failed on {name}.sp (exit {process.returncode}):\n{tail}")
+            logs.append(log)
+        return logs
+
     def switches(self):
         """Branch resistances and dead time from a few loaded cycles of the core."""
         # a static test with one phase held on reads s3 about 20% low, because in operation its well
@@ -338,28 +372,48 @@ run
 .endc
 """
 
-    def standby(self):
-        stop = 1e-6 + NOLOAD_PERIODS * PERIOD
-        start = stop - NOLOAD_MEASURED * PERIOD
-        measure = f"""meas tran mean_iin avg i(vmeas_vin) from={start:.6g} to={stop:.6g}
+    def light_deck(self, name, load):
+        stop = 1e-6 + LIGHT_PERIODS * PERIOD
+        start = stop - LIGHT_MEASURED * PERIOD
+        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
+meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
+meas tran mean_iin avg i(vmeas_vin) from={start:.6g} to={stop:.6g}
 meas tran mean_i18 avg i(vmeas_vdd18) from={start:.6g} to={stop:.6g}
-{report("mean_iin", "mean_i18")}
+let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
+meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
+{report("mean_vin", "mean_vout", "mean_iin", "mean_i18", "mean_pin")}
 """
-        body = self.converter(0, stop, ["vin", "vout"], measure)
-        log = self.run("noload", self.transistor_deck("AROSC no-load run of the core", body))
-        values = results(log, ("mean_iin", "mean_i18"))
-        return values["mean_iin"], values["mean_i18"]
+        body = self.converter(load, stop, ["vin", "vout", "vdd18"], measure)
+        (self.folder / f"{name}.sp").write_text(self.transistor_deck(f"AROSC core at {load * 1e3:g} mA", body))
+
+    def light_runs(self, loads):
+        """No-load currents and the efficiency at each light load, the runs side by side."""
+        names = {"noload": 0.0} | {f"light_{index}": load for index, load in enumerate(loads)}
+        for name, load in names.items():
+            self.light_deck(name, load)
+        logs = dict(zip(names, self.run_all(list(names))))
+        wanted = ("mean_vin", "mean_vout", "mean_iin", "mean_i18", "mean_pin")
+        standby = results(logs["noload"], wanted)
+        efficiency = {}
+        for name, load in names.items():
+            if load > 0:
+                values = results(logs[name], wanted)
+                efficiency[load] = transistor_efficiency(values["mean_vout"], load, values["mean_pin"])
+        return standby["mean_iin"], standby["mean_i18"], efficiency
 
     def steady(self):
         stop = STEADY_PERIODS * PERIOD
         start = stop - STEADY_PERIODS // 2 * PERIOD
         measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
 meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
-{report("mean_vin", "mean_vout")}
+let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
+meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
+{report("mean_vin", "mean_vout", "mean_pin")}
 """
-        body = self.converter(LOAD, stop, ["vin", "vout"], measure)
+        body = self.converter(LOAD, stop, ["vin", "vout", "vdd18"], measure)
         log = self.run("steady", self.transistor_deck("AROSC steady state at the full load", body))
-        values = results(log, ("mean_vin", "mean_vout"))
+        values = results(log, ("mean_vin", "mean_vout", "mean_pin"))
+        values["efficiency"] = transistor_efficiency(values["mean_vout"], LOAD, values["mean_pin"])
         return output_resistance(values["mean_vin"], values["mean_vout"], LOAD), values
 
     def model_card(self, rt, tdead, istandby, istandby18):
@@ -408,24 +462,6 @@ write loadstep.raw
         return [values[f"eff{index}"] for index in range(len(loads))]
 
 
-def plot_efficiency(path, loads, efficiency, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(np.asarray(loads) * 1e3, efficiency)
-    axes.set_xlabel("load current (mA)")
-    axes.set_ylabel("efficiency (%)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title(f"AROSC averaged Verilog-A model, {corner}, VIN {VIN} V", fontsize=9)
-    figure.text(0.01, 0.01, "generated by benches/model.py --efficiency from the model, "
-                "parameters from block runs at the same corner", fontsize=6)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, metadata={"Software": "benches/model.py"})
-    plt.close(figure)
-
-
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
@@ -438,19 +474,17 @@ def environment():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="averaged model against the transistors at one corner")
-    parser.add_argument("--efficiency", type=Path, help="write the model's efficiency from 1 to 100 mA to this PNG "
-                        "and skip the transistor comparison")
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
 
     try:
         settings = environment()
         bench = Bench(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
                       float(settings["SIGNOFF_VDD"]))
 
-        # switches in operation at the full load, then the no-load currents
+        # switches in operation at the full load, then the no-load currents and the light load
         switches, (tdead, edges) = bench.switches()
         rt, phase1, phase2 = total_resistance(switches["s1"], switches["s2"], switches["s3"], switches["s4"], ESR_F)
-        istandby, istandby18 = bench.standby()
+        istandby, istandby18, light = bench.light_runs([LIGHT])
 
         # closed form with the dead-time term
         closed = rout_closed_form(rt, CF, CO, ESR_O, PERIOD)
@@ -467,14 +501,6 @@ def main(arguments=None):
         print(f"phase resistances {phase1:.5f} and {phase2:.5f} ohm, "
               f"dead-time term {rdead * 1e3:.2f} mohm from {edges} edges")
 
-        if options.efficiency:
-            loads = np.geomspace(1e-3, LOAD, 25)
-            efficiency = bench.model_efficiency(card, loads)
-            plot_efficiency(options.efficiency, loads, efficiency, settings["SIGNOFF_CORNER"])
-            for load, value in zip(loads, efficiency):
-                print(f"model efficiency {value:.2f} % at {load * 1e3:.2f} mA")
-            return 0
-
         rout_model, deviation = bench.model_step(card)
         if abs(rout_model - (closed + rdead)) > 1e-3 * (closed + rdead):
             raise ModelBenchError(f"the compiled model gives {rout_model:.5f} ohm against "
@@ -485,6 +511,17 @@ def main(arguments=None):
         print(f"rout_error_pct = {error_pct(rout_model, rout_transistor):.3f}")
         print(f"loadstep_mv = {deviation * 1e3:.3f}")
         print(f"transistor steady state: vin {steady['mean_vin']:.5f} V, vout {steady['mean_vout']:.5f} V at {LOAD * 1e3:g} mA")
+
+        # efficiency from 1 to 100 mA, the light load and the full load against the transistors
+        sweep = bench.model_efficiency(card, list(SWEEP))
+        model_light = bench.model_efficiency(card, [LIGHT])[0]
+        print(f"eff_light_model_pct = {model_light:.3f}")
+        print(f"eff_light_transistor_pct = {light[LIGHT]:.3f}")
+        print(f"eff_light_error_pt = {abs(model_light - light[LIGHT]):.3f}")
+        write_table(bench.folder / "efficiency.csv", ("load_ma", "model_pct"),
+                    [(load * 1e3, value) for load, value in zip(SWEEP, sweep)])
+        write_table(bench.folder / "transistor.csv", ("load_ma", "transistor_pct"),
+                    [(LIGHT * 1e3, light[LIGHT]), (LOAD * 1e3, steady["efficiency"])])
     except (ModelBenchError, ValueError, OSError, KeyError,
             deadtime.DeadTimeError, rawfile.RawFileError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -24,6 +24,10 @@ AROSC steady state, all segments on
 .param iload=0.1
 .param duty=0.5
 
+* CF settles over about five periods, because CO takes twenty times CF's share of each phase's charge.
+* Light loads run twice as long so that their input current is read settled.
+.param tstop={iload < 0.05 ? 80u : 40u}
+
 * supplies
 vsrc vsrc 0 {vin}
 rsrc vsrc vinb 20m
@@ -61,7 +65,7 @@ vpar_vin par_vin 0 {vin}
 .option klu
 .ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
 + v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
-.tran 2n 40u 0 5n uic
+.tran 2n {tstop} 0 5n uic
 
 .control
 set num_threads=1
@@ -70,17 +74,19 @@ set filetype=binary
 shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
 source stress_write.cir
 let il = v(par_iload)[0]
-meas tran vin_avg avg v(vin) from=20u to=40u
-meas tran vout_avg avg v(vout) from=20u to=40u
-meas tran vout_max max v(vout) from=20u to=40u
-meas tran vout_min min v(vout) from=20u to=40u
-meas tran cfb_low min v(cfb) from=10u to=40u
+let tend = time[length(time)-1]
+let tbegin = tend - 20u
+meas tran vin_avg avg v(vin) from=$&tbegin to=$&tend
+meas tran vout_avg avg v(vout) from=$&tbegin to=$&tend
+meas tran vout_max max v(vout) from=$&tbegin to=$&tend
+meas tran vout_min min v(vout) from=$&tbegin to=$&tend
+meas tran cfb_low min v(cfb) from=10u to=$&tend
 let pin_t = v(vin)*i(vmeas_vin)
 let p18_t = v(vdd18)*i(vmeas_vdd18)
-meas tran pin avg pin_t from=20u to=40u
-meas tran p18 avg p18_t from=20u to=40u
-meas tran iin avg i(vmeas_vin) from=20u to=40u
-meas tran i18 avg i(vmeas_vdd18) from=20u to=40u
+meas tran pin avg pin_t from=$&tbegin to=$&tend
+meas tran p18 avg p18_t from=$&tbegin to=$&tend
+meas tran iin avg i(vmeas_vin) from=$&tbegin to=$&tend
+meas tran i18 avg i(vmeas_vdd18) from=$&tbegin to=$&tend
 let ripple = (vout_max - vout_min)*1000
 let iin_ma = (iin + i18)*1000
 let iin_vdd18_ma = i18*1000

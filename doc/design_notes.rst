@@ -305,6 +305,18 @@ Ripple read before the output settles (open)
    3.0 V and 49% duty the ripple reads 88.2 mV in that window and 82.8 mV from 80 to 100 us (steady bench
    copies of 100 us). The row is held in the 20 to 40 us window.
 
+Standby current read before CF settled
+   The model bench took its standby current from 7 to 15 us of a no-load run and read 0.854 mA at tt, against
+   0.655 mA from the steady bench's 20 to 40 us window, so the model's efficiency at 10 mA read about 3 points
+   under the transistors'. A copy of the model bench's no-load run to 81 us read 1.270 mA over the first period,
+   0.626 mA at 35 us and 0.607 mA from 57 us on, while the voltage across CF rose from 1.4948 V to 1.5008 V.
+   It is the settling met in the ripple above: CO takes about twenty times CF's share of each phase's charge,
+   so an error in CF's voltage decays with a time constant of about 10 us. The model bench now runs no load and
+   10 mA for 40 periods and measures the last ten, and the steady bench runs loads under 50 mA to 80 us and
+   measures the last 20 us. At tt the model then draws 0.607 mA from VIN, the steady bench reads 0.609 mA with
+   VDD18, and the model's efficiency at 10 mA is 88.98% against 88.99% from the transistors (model and steady
+   benches, schematic with the extracted segment).
+
 Phases bench load below ground
    Once deadtime.py judged S2 and S3 against their lower terminal, the phases bench read dead_ns of -1049 to
    -1807 ns, because its 100 mA current-source load pulled VOUT to -0.91 V while RUN was low for 3 us, which

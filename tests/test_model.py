@@ -401,3 +401,23 @@ print result_vout result_iin result_i18
     assert values["vout"] == pytest.approx(1.5 - load * rout, abs=1e-6)
     assert values["iin"] == pytest.approx(0.5 * load + 0.7e-3, rel=1e-6)
     assert values["i18"] == pytest.approx(0.2e-3, rel=1e-6)
+
+
+# efficiency
+
+def test_transistor_efficiency_known_answer():
+    assert model.transistor_efficiency(1.47, 0.1, 0.16) == pytest.approx(91.875)
+    assert model.transistor_efficiency(1.49, 0.01, 0.0168) == pytest.approx(100 * 0.0149 / 0.0168)
+
+
+@pytest.mark.parametrize("vout, load, power", [(1.5, 0.0, 0.01), (1.5, 0.01, 0.0), (-1.5, 0.01, 0.02),
+                                               (1.5, 0.1, 0.1), (1.5, 0.01, float("nan"))])
+def test_transistor_efficiency_refuses_impossible_inputs(vout, load, power):
+    with pytest.raises(ModelBenchError):
+        model.transistor_efficiency(vout, load, power)
+
+
+def test_write_table_round_trip(tmp_path):
+    path = tmp_path / "efficiency.csv"
+    model.write_table(path, ("load_ma", "model_pct"), [(1.0, 61.25), (100.0, 97.0)])
+    assert path.read_text() == "load_ma,model_pct\n1,61.25\n100,97\n"
