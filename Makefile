@@ -8,6 +8,7 @@ include mk/model.mk
 include mk/sag.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/curves.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 

@@ -37,6 +37,8 @@ cpgood pgood 0 20f
 set num_threads=1
 save v(vout) v(pgood) v(vincomp) v(xcomp.tail) v(xcomp.fail) i(vsensevin) i(vsensevdd)
 tran 0.1u 600u 0 0.25u
+set filetype=binary
+write curves.raw v(vout) v(pgood)
 
 * a failed meas keeps the old value, so start from a marker and print only what was found
 let voutrise = -1

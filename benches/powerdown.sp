@@ -73,6 +73,7 @@ run
 set filetype=binary
 shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
 source stress_write.cir
+write curves.raw v(vout) i(vmeas_vin) v(pd) v(pgood)
 
 * A failed meas keeps the value that its vector already holds, so every
 * result is preset to a sentinel and printed only if it was overwritten.

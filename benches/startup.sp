@@ -68,6 +68,7 @@ run
 set filetype=binary
 shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
 source stress_write.cir
+write curves.raw v(vout) i(vmeas_vin) v(pgood) v(vdd18) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7)
 
 * final value and settling
 meas tran vin_end avg v(vin) from=90u to=100u
