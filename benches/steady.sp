@@ -23,6 +23,7 @@ AROSC steady state, all segments on
 
 .param iload=0.1
 .param duty=0.5
+.param cout=100n
 
 * CF settles over about five periods, because CO takes twenty times CF's share of each phase's charge.
 * Light loads run twice as long so that their input current is read settled.
@@ -55,7 +56,7 @@ xcore vin vdd18 0 clk run dis charged dis ctl ctl ctl ctl ctl ctl ctl ctl cft cf
 rcf cft cfi 50m
 cf cfi cfb 2u
 rco vout coi 50m
-co coi 0 100n
+co coi 0 {cout}
 iload vout 0 {iload}
 
 * parameters as vectors for the control block

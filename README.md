@@ -64,67 +64,8 @@ plan and of the first circuit (doc/design_review.rst). The three rows missed are
 PASS with zero DRC errors in Magic and KLayout, an LVS match and the output resistance met on the extracted
 segment at every corner (0.262 to 0.391 ohm, worst at ss_hot), and every planted fault was caught.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Vout/Vin after start-up into 30 ohm, typical (transistors) | at least 0.48, at most 0.5 | 0.49475 |  | tt | 0.49475 | 0.49475 | met on the schematic |
-| Vout/Vin after start-up into 30 ohm (transistors) | at least 0.48, at most 0.5 | 0.49567 |  | ff_cold | 0.49169 | 0.49567 | met on the schematic |
-| cold start into 30 ohm to within 2% of final Vout (transistors) | at most 80 | 54.026 | us | ss_hot | 40.012 | 54.026 | met on the schematic |
-| peak input current during cold start (transistors) | at most 700 | 436.12 | mA | ff_cold | 193.19 | 436.12 | met on the schematic |
-| worst device voltage over its rating, cold start with both capacitors empty (transistors) | at most 100 | 99.9 | % | ff_cold | 91.21 | 99.9 | met on the schematic |
-| Vout 50 us after power-down, no load (transistors) | at most 50 | 0.059489 | mV | ff_hot | 0.0021271 | 0.059489 | met on the schematic |
-| largest turn-on gate voltage of any power switch in power-down (transistors) | at most 100 | 0.0029973 | mV | ff_cold | 0.0012796 | 0.0029973 | met on the schematic |
-| power-down input current, 85 C, fast (transistors) | at most 5 | 3.0905 | uA | ff_hot | 3.0905 | 3.0905 | met on the schematic |
-| worst device voltage over its rating, power-down entry and warm wake-up (transistors) | at most 100 | 99.86 | % | ff_cold | 91.49 | 99.86 | met on the schematic |
-| output resistance at 100 mA, Vin 3.0 V (transistors; extracted segment once drawn) | at most 0.8 | 0.39109 | ohm | ss_hot iload=0.1 vin=3.0 | 0.26206 | 0.39109 | met on the schematic |
-| efficiency at 100 mA, Vin 3.0 V (transistors) | at least 90 | 96.655 | % | ss_hot iload=0.1 vin=3.0 | 96.655 | 97.517 | met on the schematic |
-| efficiency at 10 mA, Vin 3.0 V (transistors) | at least 75 | 88.341 | % | ff_hot iload=0.01 vin=3.0 | 88.341 | 88.934 | met on the schematic |
-| Vout ripple peak-to-peak at 100 mA (transistors) | at most 90 | 72.685 | mV | ss_cold iload=0.1 vin=3.0 | 65.128 | 72.685 | met on the schematic |
-| worst device voltage over its rating at 100 mA (transistors) | at most 100 | 98.38 | % | ff_hot iload=0.1 vin=3.0 | 89 | 98.38 | met on the schematic |
-| no-load input current, Vin 3.0 V, 27 C (transistors) | at most 1.2 | 0.65481 | mA | tt iload=0 vin=3.0 | 0.65481 | 0.65481 | met on the schematic |
-| efficiency at 100 mA, Vin 3.0 V, typical (transistors, stretch) | at least 94 | 97.151 | % | tt iload=0.1 vin=3.0 | 97.151 | 97.151 | met on the schematic (stretch) |
-| least gap between one phase's switches turning off and the other's turning on (transistors) | at least 1 | 2.037 | ns | ff_hot | 2.037 | 7.521 | met on the schematic |
-| power-good rising threshold on Vout (transistors) | at least 1.067, at most 1.133 | 1.0974 | V | ff_cold | 1.0974 | 1.1026 | met on the schematic |
-| power-good rising threshold on Vout, 20 mismatch samples (transistors) | at least 1.067, at most 1.133 | 1.094 | V | tt sample 15 | 1.094 | 1.1046 | met on the schematic |
-| power-good hysteresis on Vout (transistors) | at least 20, at most 40 | 23.799 | mV | ff_cold | 23.799 | 34.197 | met on the schematic |
-| output resistance, model against transistors at the same corner | at most 10 | 3.146 | % | ff_cold | 2.69 | 3.146 | met on the schematic |
-| Vout deviation on a 0 to 100 mA load step (model, stretch) | at most 100 | 38.557 | mV | ss_hot | 25.882 | 38.557 | met on the schematic (stretch) |
-| self-checking sequencer bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset in Icarus (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate (routed sequencer) | at least 0 | 597.65 | ns | tt | 597.65 | 597.65 | met |
-| worst hold slack, slow and fast corners, 5% derate (routed sequencer) | at least 0 | 0.211 | ns | tt | 0.211 | 0.211 | met |
-| router violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| highest Vout in a cold start into 30 ohm, against the 1.95 V rating of 1.8 V devices on Vout (transistors) | at most 1.95 | 1.4971 | V | ff_cold | 1.237 | 1.4971 | met on the schematic |
-| Vout ripple at 100 mA with CLK at its 49% and 51% duty-cycle limits (transistors) | at most 90 | 88.797 | mV | ss_cold duty=0.49 iload=0.1 vin=3.0 | 63.124 | 88.797 | met on the schematic |
-| greatest gap between one phase's switches turning off and the other's turning on (transistors) | at most 15 | 8.03 | ns | ss_cold | 3.061 | 8.03 | met on the schematic |
-| VDD18 at which the VIN-domain detector releases the phases, below the lowest VDD18 (transistors) | at most 1.71 | 1.3343 | V | ss_cold vin=3.0 | 1.0629 | 1.3343 | met on the schematic |
-| detector release and assert levels above the VDD18 at which a level shifter's input flips its latch (transistors) | at least 0 | 238.72 | mV | ss_cold vin=2.5 | 238.72 | 414.76 | met on the schematic |
-| detector margin over the level shifter, 20 mismatch samples (transistors) | at least 0 | 339.93 | mV | tt vin=3.0 sample 2 | 339.93 | 372.7 | met on the schematic |
-| lowest OKB of a detector held in reset, which keeps both phases low (transistors) | at least 2 | 2.5 | V | ss_hot vin=2.5 | 2.5 | 3 | met on the schematic |
-| VIN at which the VIN-valid detector releases the power-on reset, below the lowest VIN (transistors) | at most 2.5 | 2.1634 | V | ss_cold | 1.7414 | 2.1634 | met on the schematic |
-| VIN at which the VIN-valid detector releases the power-on reset, 20 mismatch samples (transistors) | at most 2.5 | 1.9901 | V | tt sample 13 | 1.9414 | 1.9901 | met on the schematic |
-| VDD18 at which the power-on reset's level detector releases on a slow ramp, below the lowest VDD18 (transistors) | at most 1.71 | 1.6233 | V | ff_cold | 1.2451 | 1.6233 | met on the schematic |
-| power-on reset release level, 20 mismatch samples (transistors) | at most 1.71 | 1.4591 | V | tt sample 18 | 1.4357 | 1.4591 | met on the schematic |
-| VDD18 at which the power-on reset asserts on a slow fall, while the sequencer's logic still works (transistors) | at least 0.9 | 0.97812 | V | ss_hot | 0.97812 | 1.5304 | met on the schematic |
-| power-on reset assert level, 20 mismatch samples (transistors) | at least 0.9 | 1.1967 | V | tt sample 3 | 1.1967 | 1.3546 | met on the schematic |
-| least dead time at the switch gates, 20 mismatch samples (transistors) | at least 1 | 4.038 | ns | tt sample 5 | 4.038 | 4.541 | met on the schematic |
-| greatest dead time at the switch gates, 20 mismatch samples (transistors) | at most 15 | 5.164 | ns | tt sample 19 | 4.704 | 5.164 | met on the schematic |
-| VIN-low output with VIN at 0 V and VDD18 up, which holds the power-on reset (transistors) | at least 1.5 | 1.71 | V | ss_cold | 1.71 | 1.89 | met on the schematic |
-| lowest CFB in a cold start, which keeps S4's drain junction and the off S3 from conducting (transistors) | at least -300 | -196.27 | mV | ss_hot | -196.27 | -132.1 | met on the schematic |
-| lowest CFB in power-down entry and warm wake-up (transistors) | at least -300 | -122.49 | mV | ss_hot | -122.49 | -85.631 | met on the schematic |
-| lowest CFB at 100 mA (transistors) | at least -300 | -89.983 | mV | ff_cold iload=0.1 vin=2.5 | -89.983 | -71.595 | met on the schematic |
-| largest forward voltage of a middle-switch p-well over its n+ terminals in a cold start (transistors) | at most 300 | 587.87 | mV | ss_cold | 378.27 | 587.87 | missed on the schematic |
-| cold start into 30 ohm to within 2%, with a precharge's length of margin under the specification's 80 us (transistors) | at most 72 | 54.026 | us | ss_hot | 40.012 | 54.026 | met on the schematic |
-| worst device voltage over its rating in a cold start, with 1% of margin (transistors) | at most 99 | 99.9 | % | ff_cold | 91.21 | 99.9 | missed on the schematic |
-| worst device voltage over its rating in power-down and wake-up, with 1% of margin (transistors) | at most 99 | 99.86 | % | ff_cold | 91.49 | 99.86 | missed on the schematic |
-| worst device voltage over its rating at 100 mA, with 1% of margin (transistors) | at most 99 | 98.38 | % | ff_hot iload=0.1 vin=3.0 | 89 | 98.38 | met on the schematic |
-| voltage across CF at which the precharge comparator trips, over VIN/2 (transistors) | at least 0.9, at most 0.98 | 0.93156 |  | ff_cold | 0.93156 | 0.93962 | met on the schematic |
-| precharge comparator trip over VIN/2, 20 mismatch samples (transistors) | at least 0.9, at most 0.98 | 0.91824 |  | tt sample 11 | 0.91824 | 0.94794 | met on the schematic |
-| rises of CHARGED in one precharge, the trip held until PRE falls (transistors) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| highest RUN once OKB has been asserted for 300 ns, VDD18 sag to 1.0 V (transistors, sequencer RTL) | at most 0.1 | 1.133e-07 | V | ff_hot | 5.1498e-08 | 1.133e-07 | met on the schematic |
-| highest PRE, RUN, EN[7:0] or DONE once OKB has been asserted for 300 ns, VDD18 sag to 1.0 V (transistors, sequencer RTL) | at most 0.1 | 1.133e-07 | V | ff_hot | 5.1498e-08 | 1.133e-07 | met on the schematic |
-| precharge between OKB's release and EN[0] rising again after a VDD18 sag (transistors, sequencer RTL) | at least 2 | 4.0301 | us | tt | 4.0301 | 5.8101 | met on the schematic |
-| EN[1] after EN[0] on the restart after a VDD18 sag, one four-clock step (transistors, sequencer RTL) | at least 7, at most 9 | 7.9999 | us | tt | 7.9999 | 8 | met on the schematic |
-| lowest CFB in the first phases after a precharge, segment 1 alone into an empty CO (transistors) | at least -300 | -205.41 | mV | ss_hot | -205.41 | -149.56 | met on the schematic |
+<!-- generated by doc/tables.py from no run yet: begin -->
+<!-- generated by doc/tables.py: end -->
 
 Typical-corner figures of the same run:
 
@@ -143,11 +84,8 @@ Typical-corner figures of the same run:
 | worst device voltage over its rating (start-up, power-down, steady) | 95.7%, 95.7%, 93.7% | startup, powerdown, steady |
 | model R_OUT against transistors | 2.9% | model |
 
-The averaged Verilog-A model's efficiency against load at tt, VIN 3.0 V, from the model with parameters taken from
-block runs at that corner (`make model-efficiency`). The plot was made at commit f464fb5, before the changes of
-the review of the first circuit, and has not been rebuilt since:
-
-![model efficiency](doc/model_efficiency.png)
+The datasheet, doc/datasheet.md, gives the electrical characteristics over the five corners from the same run,
+and the typical performance curves.
 
 ## Planted faults
 
@@ -166,8 +104,8 @@ pass on the design and fail on the copy.
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, OpenVAF, OpenROAD with OpenROAD-flow-scripts
 ($FLOW_HOME), Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy, pytest and
 gdstk, and `signoff`, the sign-off command installed on the project's machines. matplotlib is needed only to
-redraw the efficiency plot, and KLayout's Python module ($PYTHON_EXE) only to redraw the segment's picture. `signoff run` judges every row of the specification; only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+redraw the datasheet's curves, and KLayout's Python module ($PYTHON_EXE) only to redraw the segment's picture.
+`signoff run` judges every row of the specification; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
 ## Running
@@ -189,6 +127,13 @@ make test
 `make supplies` runs the supply-ramp bench once at the typical corner, `make sag` runs a VDD18 sag on the whole
 macro at the typical corner, and `make crossings` runs the phases, detector, vin_detect and por benches at the
 sf and fs process crossings, cold and hot.
+
+The datasheet's figures come from the output folder of a sign-off run (build/signoff/arosc after `make test`).
+`make curves CURVES_NAME="CI run of COMMIT"` redraws its curves from that folder, and
+`python3 doc/tables.py --run build/signoff/arosc --name "CI run of COMMIT"` rewrites the results tables of this
+file and of the datasheet. `make model-efficiency` runs the model bench at the five corners and a steady run at
+1 mA, tt, and draws the model's efficiency from 1 to 100 mA with the transistor points beside it.
+`make ripple-co` runs the steady bench at 100 mA, tt, with CO at 47, 100 and 220 nF.
 
 ## Layout of the repository
 

@@ -1,0 +1,177 @@
+# AROSC datasheet
+
+AROSC is a 2:1 switched-capacitor step-down converter, delivered as a hard macro on SKY130 for the readout
+ASICs of a silicon tracker. It converts a 2.5 to 3.0 V input rail to half of it at up to 100 mA for the
+front-end domain, using an external flying capacitor CF and output capacitor CO. A power-down pin stops the
+converter and discharges its output, and every start, cold or warm, goes through a precharge of CF and a soft
+start of the power switches. A power-good flag reports the output level once the soft start has ended.
+
+The figures in this datasheet come from transistor-level ngspice simulation. Segments 2 to 8 of the middle
+switches are simulated from their extracted layout and every other block from its schematic with estimated
+wire loads. Model figures come from the averaged Verilog-A model with parameters taken from block runs at the
+same corner. Each table and plot names the run that produced it.
+
+## Block diagram
+
+```
+                 +------------------------------------------------------------+
+  CLK  --------->| input buffer --> non-overlap clock (VDD18) --> P1, P2      |
+  PD   --------->| sequencer RTL (VDD18): PRE, RUN, EN[7:0], DISCH, DONE      |
+  VDD18 -------->| power-on reset, VIN-valid and VDD18 detectors             |
+                 | level shifters --> gated tapered drivers (VIN)             |
+  VIN  ----------|--S1-- CFT ---------------------------------------- CFT ---|---- CF top plate
+                 |        |                                                   |
+                 |        S2                                                  |
+                 |        |                                                   |
+  VOUT <---------|--------+----------S3-- CFB --------------------- CFB ------|---- CF bottom plate
+                 |                          |                                 |
+                 |                          S4                                |
+                 |                          |                                 |
+  GND  ----------|--------------------------+                                 |
+  VREF --------->| VOUT divider --> power-good comparator (VIN) AND DONE      |---> PGOOD
+                 |  precharge comparator across CF --> CHARGED                |
+                 |  discharge switch on VOUT, CFB clamp in power-down         |
+                 +------------------------------------------------------------+
+```
+
+In phase 1 (CLK low) S1 and S3 place CF in series with the output, and in phase 2 (CLK high) S2 and S4 place
+it in parallel with the output. S1 is a thick-oxide PMOS, S2 to S4 are thick-oxide NMOS, and S2 and S3 sit
+in deep n-well with their p-wells following the lower of their two terminals. Each switch has eight segments.
+Segment 1 is a sixteenth of the width and segments 2 to 8 share the rest equally.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VIN | supply | 2.5 to 3.0 V | converter input, power stage, drivers, comparators |
+| VDD18 | supply | 1.71 to 1.89 V | clock generator, sequencer, level-shifter inputs |
+| GND | supply | 0 V | power and signal ground |
+| CLK | input, VDD18 | 0 / VDD18 | 500 kHz, duty cycle 49% to 51%, 2 ns edges |
+| PD | input, VDD18 | high = power-down | asynchronous, VIN must be valid before PD falls |
+| VREF | input | 0.75 V | power-good reference, gate load only |
+| VOUT | output | VIN/2 | up to 100 mA, connect CO here |
+| CFT | analog | VOUT to VIN | top plate of CF |
+| CFB | analog | GND to VOUT | bottom plate of CF |
+| PGOOD | output, VDD18 | 0 / VDD18 | high when VOUT is above the power-good threshold and the soft start has ended |
+
+## Absolute maximum ratings
+
+Stresses beyond these values can damage the devices. They are the ratings that the sign-off stress check
+holds every device terminal pair to, from the device ratings of the SKY130 PDK. The macro has been simulated
+only within the recommended operating conditions.
+
+| parameter | limit | bound by |
+|---|---|---|
+| VIN, CFT to GND | 5.5 V | gate oxide of the thick-oxide switches and drivers (5.5 V, any terminal to the gate) |
+| VDD18, CLK, PD, PGOOD to GND | 1.95 V | 1.8 V devices of the clock generator, sequencer and output buffers |
+| VOUT to GND | 1.95 V | the 1.8 V devices of the front-end domain that VOUT supplies |
+| CFB to GND | -0.3 V minimum | junction of S4's drain and the off middle switch (the project's CFB rows) |
+| drain to source, thick-oxide devices | 10.5 V | PDK device rating |
+
+The stress rows of the electrical characteristics give the worst instantaneous terminal voltage of any device
+over its rating in a cold start, in power-down entry and wake-up, and at 100 mA.
+
+## Recommended operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VIN | 2.5 | 3.0 | 3.0 | V |
+| VDD18 | 1.71 | 1.8 | 1.89 | V |
+| load current | 0 | | 100 | mA |
+| CLK frequency | | 500 | | kHz |
+| CLK duty cycle | 49 | 50 | 51 | % |
+| CLK and PD edges, through 50 ohm | | 2 | | ns |
+| VREF | | 0.75 | | V |
+| CF, with 50 mohm ESR | | 2 | | uF |
+| CO, with 50 mohm ESR | | 100 | | nF |
+| temperature | -20 | | 85 | C |
+
+These are the conditions of the specification. The corners simulated are tt (tt, VDD18 1.8 V, VIN 3.0 V,
+27 C), ss_cold (ss, 1.71 V, 2.5 V, -20 C), ss_hot (ss, 1.71 V, 2.5 V, 85 C), ff_cold (ff, 1.89 V, 3.0 V,
+-20 C) and ff_hot (ff, 1.89 V, 3.0 V, 85 C). The slow corners take the high resistor and capacitor values of
+the PDK and the fast corners the low ones.
+
+## Electrical characteristics
+
+Minimum and maximum are over the five corners, and typical is the tt figure (two or more tt figures are given
+as a range where the row runs at more than one condition). Rows run at one corner only say so. "Schematic with
+extracted segment" means the whole core with segments 2 to 8 of S2 and S3 from their extracted layout.
+
+<!-- generated by doc/tables.py from no run yet: begin -->
+<!-- generated by doc/tables.py: end -->
+
+## Typical performance curves
+
+Each plot is drawn by doc/curves.py from the output folder of the run named in its footer.
+
+![efficiency against load](curve_efficiency.png)
+
+![output resistance against VIN and corner](curve_rout.png)
+
+![cold start at tt](curve_startup.png)
+
+![power-down and wake-up at tt](curve_wakeup.png)
+
+![0 to 100 mA load step, model](curve_loadstep.png)
+
+![power-good thresholds](curve_pgood.png)
+
+## Operation
+
+### Start-up and soft start
+
+While PD is high, or while the power-on reset holds, the sequencer keeps RUN, PRE and EN[7:0] low and DISCH
+high. When PD falls, PRE rises at once and segment 1 of S1 and S4 charges CF from VIN. A comparator across CF
+ends the precharge once CF reaches about 0.93 VIN/2. EN[0] then rises on the next CLK rising edge, RUN follows
+on a falling edge so that phase 1 comes first, and EN[1] to EN[7] follow at intervals of four clocks (8 us).
+DONE follows EN[7] and lets PGOOD rise. If the comparator does not answer, the precharge ends after 24 clocks.
+
+In the cold start at tt the precharge took about 11 us, EN[7] rose about 67 us after PD fell, and VOUT was
+within 2% of its final value 44 us after PD fell (see the cold-start curve and the settling row for the other
+corners). The peak input current of a cold start is set by segment 1 of S1 during the precharge and by each
+enable step.
+
+### Power-down and wake-up
+
+When PD rises, RUN and every enable fall asynchronously, so every power switch is off, and DISCH turns on the
+discharge switch on VOUT and the clamp that holds CFB at GND. VOUT falls below 50 mV within 50 us with no
+load. CF keeps most of its charge, so a warm wake-up goes through a shorter precharge before the same soft
+start. VIN must be valid before PD falls.
+
+### Supervisors
+
+The power-on reset holds the sequencer while VDD18 is below its release level or while VIN is not yet valid.
+A detector in the VIN domain, a replica of a level shifter's input, stops both phases and resets the
+sequencer when VDD18 sags below the level at which the level shifters can still switch, so that every restart
+goes through the precharge and the soft start. Their levels are in the electrical characteristics.
+
+### Power-good
+
+A res_high_po divider on VOUT feeds a hysteretic comparator on VIN against VREF. PGOOD is high when VOUT is
+above the rising threshold and DONE is high, and falls when VOUT drops below the falling threshold (rising
+threshold less the hysteresis). PGOOD is low in power-down and until the soft start has ended.
+
+## Application information
+
+### Flying and output capacitors
+
+CF and CO were simulated as 2 uF and 100 nF, each with 50 mohm ESR. R_OUT follows the closed form of the
+series-parallel 2:1 converter with CF, CO, the switches' total resistance R_T, the ESR of CO and the dead
+time, which the averaged model carries. CF's ESR adds directly to R_T, so 50 mohm on CF adds about 50 mohm to
+R_OUT against the 0.26 to 0.39 ohm of the design.
+
+The ripple at VOUT is about I_O T_C / 2(CF + CO) from the charge exchange, I_O ESR_O from CO's ESR and
+I_O t_dead / CO from the dead time, in which CO alone carries the load. A smaller CO therefore raises the
+ripple roughly in proportion through the dead-time term and the sharing between CF and CO. The CLK duty cycle
+moves the ripple because the two phases then conduct for unequal times: at 49% duty the worst corner read close
+to the 90 mV limit (ripple rows of the electrical characteristics), so CLK must hold 49% to 51%.
+
+## Not covered
+
+- No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent in transient.
+- Only segments 2 to 8 of S2 and S3 are drawn and extracted. The rest of the macro is schematic with estimated
+  wire loads.
+- Mismatch was run with 20 fixed-seed samples at tt on the blocks where matching matters (power-good
+  comparator, precharge comparator, dead time, detectors and power-on reset), not on the whole macro.
+- VIN above 3.0 V, VDD18 outside 1.71 to 1.89 V and a 2 ms VDD18 ramp on the whole macro were not simulated.
+- The rows that the design does not meet are listed in signoff/pending with their best figures.
