@@ -96,7 +96,7 @@ pass on the design and fail on the copy.
 |---|---|---|
 | fault_logic_sequencer | the soft-start step compare loses its "- 1", so EN[2] to EN[7] come 5 clocks apart | logic_bench |
 | fault_circuit_dead_time | the non-overlap clock's delay inverters take the NOR outputs ahead of the RC delay | nonoverlap |
-| fault_circuit_model | the discharge switch takes the inverted DISCH, so it loads VOUT while the converter runs (the model bench at tt read a standby current of 14.1 mA against 0.93 mA, schematic) | noload_current |
+| fault_circuit_model | the discharge switch takes the inverted DISCH, so it loads VOUT while the converter runs (the model bench at tt on a copy of commit acd0d90 with the patch read a standby current of 13.87 mA against 0.607 mA, and R_OUT 23.0% off the transistors', schematic with the extracted segment) | noload_current |
 | fault_layout_segment | the metal1 tab from each main row of the drawn segment to its gate via stops 0.2 um short of the gate bus, which DRC allows, so the fingers' gates float | lvs of arosc_segment |
 
 ## Tools

@@ -160,11 +160,22 @@ series-parallel 2:1 converter with CF, CO, the switches' total resistance R_T, t
 time, which the averaged model carries. CF's ESR adds directly to R_T, so 50 mohm on CF adds about 50 mohm to
 R_OUT against the 0.26 to 0.39 ohm of the design.
 
-The ripple at VOUT is about I_O T_C / 2(CF + CO) from the charge exchange, I_O ESR_O from CO's ESR and
-I_O t_dead / CO from the dead time, in which CO alone carries the load. A smaller CO therefore raises the
-ripple roughly in proportion through the dead-time term and the sharing between CF and CO. The CLK duty cycle
-moves the ripple because the two phases then conduct for unequal times: at 49% duty the worst corner read close
-to the 90 mV limit (ripple rows of the electrical characteristics), so CLK must hold 49% to 51%.
+The ripple at VOUT comes from the charge that CF and CO exchange in each phase, from CO's ESR and from the dead
+time, in which CO alone carries the load (about I_O T_C / 2(CF + CO) + I_O ESR_O + I_O t_dead / CO). CO sets
+most of it, as the steady bench at tt shows (100 mA, VIN 3.0 V, CLK duty 50%, `make ripple-co` at commit
+acd0d90, schematic with extracted segment):
+
+| CO | ripple, peak to peak | R_OUT | efficiency |
+|---|---|---|---|
+| 47 nF | 104.0 mV | 0.314 ohm | 97.63% |
+| 100 nF | 69.5 mV | 0.318 ohm | 97.15% |
+| 220 nF | 49.8 mV | 0.327 ohm | 96.71% |
+
+So CO must be at least 100 nF, with at most 50 mohm of ESR, to hold the 90 mV ripple of the specification. A
+larger CO lowers the ripple and raises R_OUT slightly, because CF then shares less of each phase's charge. The
+CLK duty cycle moves the ripple too, because the two phases then conduct for unequal times. At 49% duty the worst
+corner comes close to the 90 mV limit (ripple rows of the electrical characteristics), so CLK must hold 49% to
+51%.
 
 ## Not covered
 
