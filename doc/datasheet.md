@@ -172,7 +172,8 @@ acd0d90, schematic with extracted segment):
 | 220 nF | 49.8 mV | 0.327 ohm | 96.71% |
 
 So CO must be at least 100 nF, with at most 50 mohm of ESR, to hold the 90 mV ripple of the specification. A
-larger CO lowers the ripple and raises R_OUT slightly, because CF then shares less of each phase's charge. The
+larger CO lowers the ripple and raises R_OUT slightly, as the closed form of R_OUT predicts through the ratio
+CO/CF. The
 CLK duty cycle moves the ripple too, because the two phases then conduct for unequal times. At 49% duty the worst
 corner comes close to the 90 mV limit (ripple rows of the electrical characteristics), so CLK must hold 49% to
 51%.
