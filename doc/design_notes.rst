@@ -351,16 +351,22 @@ gave:
 =========  ===============  ======================  ============  ========================
 crossing   dead time (ns)   detector margin (mV)    VIN valid     reset release / assert
 =========  ===============  ======================  ============  ========================
-sf_cold    6.08 to 6.45     200 (2.5 V), 286 (3 V)  2.057 V       1.619 V / 1.539 V
-sf_hot     5.21 to 5.53     269, 360                1.741 V       1.262 V / 1.106 V
-fs_cold    3.75 to 5.04     281, 375                2.129 V       1.566 V / 1.450 V
-fs_hot     2.64 to 4.41     362, 460                1.821 V       no assert
+sf_cold    6.08 to 6.45     200 (2.5 V), 286 (3 V)  2.057 V       1.620 V / 1.548 V
+sf_hot     5.21 to 5.53     269, 360                1.741 V       1.263 V / 1.117 V
+fs_cold    3.75 to 5.04     281, 375                2.129 V       1.566 V / 1.488 V
+fs_hot     2.64 to 4.41     362, 460                1.821 V       1.215 V / 1.061 V
 =========  ===============  ======================  ============  ========================
 
-Power-on reset at fs, 85 C (open)
+Power-on reset at fs, 85 C
    At fs and 85 C the power-on reset did not assert while VDD18 fell from 1.71 V to 0.5 V in 200 us, so the por
-   bench's assert measure found nothing. It asserts at the five corners and the three other crossings. The case
-   is listed in signoff/pending and is not mended yet.
+   bench's assert measure found nothing. The level detector did trip near 1.05 V, but its output (det) rose only
+   to 0.80 V against a 1.05 V rail, because the slow PMOS pull-up chain works against the fast NMOS mirror and
+   its hysteresis device at 85 C, and the Schmitt trigger after it needed more than that to switch. The Schmitt
+   trigger's two series NMOS are three times the minimum width, which lowers its upper threshold at low supply.
+   The por bench then asserts at 1.061 V at fs, 85 C and at 1.117 to 1.548 V at the other crossings, and the
+   rows por_release, por_assert and their 20-sample mismatch rows hold at the five corners (release at most
+   1.634 V, assert at least 1.050 V, por bench, schematic). The reset columns of the table above were rerun
+   with this change, the other columns were not.
 
 Layout
 ------
