@@ -20,6 +20,7 @@ AROSC power-down entry and warm wake-up, capacitors precharged, no load
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
+.include ../spice/arosc_seq_buf.spice
 .include ../spice/arosc_sequencer.spice
 .include ../spice/arosc_pgood_divider.spice
 .include ../spice/arosc_pgood_comp.spice

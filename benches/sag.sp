@@ -5,6 +5,7 @@ AROSC vdd18 sag with the vdd18 detector, power-on reset and sequencer, clk runni
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
+.include ../spice/arosc_seq_buf.spice
 .include ../spice/arosc_sequencer.spice
 
 * vdd18 from the corner's level to 1.0 v in 40 us, held 5 us, and back in 40 us

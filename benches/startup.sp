@@ -20,6 +20,7 @@ AROSC cold start into 30 ohm, both capacitors empty
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
+.include ../spice/arosc_seq_buf.spice
 .include ../spice/arosc_sequencer.spice
 .include ../spice/arosc_pgood_divider.spice
 .include ../spice/arosc_pgood_comp.spice

@@ -288,11 +288,25 @@ Clock NOR output over its rating
 Kit buffer inner node over the margin
    With the clock fixed, the cold start and power-down at ff_cold and ff_hot read 99.3 to 99.9%, set by the
    inner node of the sequencer's sky130_fd_sc_hd__buf_2 output buffers, which the 100 ps edge of the d_cosim
-   bridge kicks 57 mV above VDD18. In a block run at ff, -20 C and 1.89 V every buffer of the kit tried
-   (buf_1, buf_2, buf_4, buf_6, clkbuf_2) reached 1.945 to 1.976 V on such an edge, and a kit flip-flop's own
-   35 ps output edge took buf_2's inner node to 1.983 V. The kick is the input feedthrough of the kit's cells,
-   so the 99% margin rows of the cold start and power-down stay listed; the 100% rows are met with the bridge's
-   edge.
+   bridge kicked 57 mV above VDD18 through the input's gate-drain capacitance. In a block run at ff, -20 C and
+   1.89 V every buffer of the kit tried (buf_1, buf_2, buf_4, buf_6, clkbuf_2) reached 1.945 to 1.976 V on such
+   an edge. The output buffers are now the macro's own arosc_seq_buf, whose first stage is of minimum width and
+   whose inner node carries a 50 fF MiM capacitor. That node peaks at 1.898 V on the bridge's edge and at
+   1.900 V on a 35 ps edge (rating_buffer case deck, 97.5% against 99.9% with buf_2). The buffer is 0.7 to 1.2 ns
+   slower than buf_2 at ss_cold with VDD18 at 1.71 V. Its PMOS are hvt, as in the kit's buffers, because with
+   standard PMOS the twelve buffers raised the power-down current at ff_hot from 3.09 to 4.00 uA. The cold
+   start and power-down read 98.57% at ff_cold and 98.64% at ff_hot, set by the clock NOR output q2.
+
+   A buffer of thick-oxide devices on VDD18 was also tried. Its own nodes are rated 5.5 V, but its output stage
+   lifted the enable line to 1.971 V as it switched, and a 50 fF MiM capacitor on the output was needed as well
+   to hold that line at 1.911 V.
+
+   The macro simulation runs the sequencer RTL through d_cosim, so the routed sequencer's flip-flops and the
+   flow's clkdlybuf4s15_1 output port buffers are not in it. In a block run of that path at ff_cold (a dfrtp_1,
+   a clkdlybuf4s15_1 with 10 fF of route, arosc_seq_buf and a level shifter), the port buffer's inner nodes
+   reached 2.01 V and its output 1.933 V at the input of arosc_seq_buf. The kit's cell netlists carry no source
+   or drain areas, so their inner nodes have no junction capacitance in these runs. The rating rows therefore
+   cover the macro's own transistor-level blocks and not the kit's cells inside the sequencer.
 
 Phases conducting unequally
    At ss_cold phase 1 conducted 2.4 ns longer than phase 2, and the dead time ahead of phase 2 was 1.6 ns

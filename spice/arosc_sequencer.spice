@@ -1,4 +1,4 @@
-* arosc_sequencer: the sequencer RTL in Icarus through d_cosim, with kit output buffers
+* arosc_sequencer: the sequencer RTL in Icarus through d_cosim, with its output buffers
 
 .subckt arosc_sequencer vdd18 gnd clk pd por charged okb pre run disch done en0 en1 en2 en3 en4 en5 en6 en7
 
@@ -24,17 +24,17 @@ aoutput [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d ru
 + t_rise=100p t_fall=100p
 
 * output buffers
-xbuf_pre pre_a gnd gnd vdd18 vdd18 pre sky130_fd_sc_hd__buf_2
-xbuf_run run_a gnd gnd vdd18 vdd18 run sky130_fd_sc_hd__buf_2
-xbuf_disch disch_a gnd gnd vdd18 vdd18 disch sky130_fd_sc_hd__buf_2
-xbuf_done done_a gnd gnd vdd18 vdd18 done sky130_fd_sc_hd__buf_2
-xbuf_en0 en0_a gnd gnd vdd18 vdd18 en0 sky130_fd_sc_hd__buf_2
-xbuf_en1 en1_a gnd gnd vdd18 vdd18 en1 sky130_fd_sc_hd__buf_2
-xbuf_en2 en2_a gnd gnd vdd18 vdd18 en2 sky130_fd_sc_hd__buf_2
-xbuf_en3 en3_a gnd gnd vdd18 vdd18 en3 sky130_fd_sc_hd__buf_2
-xbuf_en4 en4_a gnd gnd vdd18 vdd18 en4 sky130_fd_sc_hd__buf_2
-xbuf_en5 en5_a gnd gnd vdd18 vdd18 en5 sky130_fd_sc_hd__buf_2
-xbuf_en6 en6_a gnd gnd vdd18 vdd18 en6 sky130_fd_sc_hd__buf_2
-xbuf_en7 en7_a gnd gnd vdd18 vdd18 en7 sky130_fd_sc_hd__buf_2
+xbuf_pre pre_a gnd vdd18 pre arosc_seq_buf
+xbuf_run run_a gnd vdd18 run arosc_seq_buf
+xbuf_disch disch_a gnd vdd18 disch arosc_seq_buf
+xbuf_done done_a gnd vdd18 done arosc_seq_buf
+xbuf_en0 en0_a gnd vdd18 en0 arosc_seq_buf
+xbuf_en1 en1_a gnd vdd18 en1 arosc_seq_buf
+xbuf_en2 en2_a gnd vdd18 en2 arosc_seq_buf
+xbuf_en3 en3_a gnd vdd18 en3 arosc_seq_buf
+xbuf_en4 en4_a gnd vdd18 en4 arosc_seq_buf
+xbuf_en5 en5_a gnd vdd18 en5 arosc_seq_buf
+xbuf_en6 en6_a gnd vdd18 en6 arosc_seq_buf
+xbuf_en7 en7_a gnd vdd18 en7 arosc_seq_buf
 
 .ends

@@ -4,6 +4,7 @@ AROSC sequencer RTL in d_cosim with the power-on reset, release by PD, a VDD18 d
 .include $ROOT/spice/arosc_por_schmitt.spice
 .include $ROOT/spice/arosc_vin_detect.spice
 .include $ROOT/spice/arosc_por.spice
+.include $ROOT/spice/arosc_seq_buf.spice
 .include $ROOT/spice/arosc_sequencer.spice
 .param vdd=1.8
 
