@@ -247,12 +247,29 @@ Phase 1 first was not enough
    to 0.59 V of its 1.25 V in one phase 1. The skipped first phase 2 and a precharge that ends at 0.95 VIN/2
    bring it to -212 mV (first_phase bench, ss_hot).
 
-Well forward bias at the phase edges (open)
-   After the first-phase fix the cold start still reads 340 to 613 mV of forward bias from a middle-switch
-   p-well to its n+ terminal. At each phase 1 to 2 edge CFB falls by about VOUT within a few nanoseconds, and the
-   p-well of S3, coupled to both n+ terminals and to the deep n-well, follows only part of the way until the
-   selector pulls it down. Several pF of junction capacitance would need amperes from the 60 um selectors, so a
-   larger selector does not remove it. The row stays listed as unmet.
+Well forward bias at the phase edges
+   After the first-phase fix the cold start read 378 to 588 mV of forward bias from a middle-switch p-well to an
+   n+ terminal, worst at ss_cold. Two causes added up. While both terminals of a middle switch sit at one voltage,
+   as in reset and the precharge, both selectors are off and nothing holds the well. Its junction currents are
+   then below ngspice's current tolerance, and the operating point left it 390 to 475 mV above its terminals at
+   ss_cold. At the first phase 1 to 2 edge CFB fell by 1.2 V in 4 ns, and the p-well of S3 followed a fifth of
+   the way until its selector, whose gate sits at VOUT, pulled it down. The well of a drawn segment carries
+   42 pF, of which 28 pF is to the deep n-well (the base-collector junctions of the npn devices that model its
+   n+ diffusions) and 4 pF to CFB. The well_edge case deck, the core at ss and -20 C from the end of the precharge
+   to the first phase 2, read 578 mV.
+   A 1 Mohm bleeder now holds each well at rest, to VOUT for S2 and to ground for S3. A 240 um substrate NMOS on
+   the phase 2 line, the phase gate's p output, pulls the p-well of S3 to ground in every segment from just before
+   S2 and S4 turn on until phase 2 ends, so in phase 2 the well sits between ground and CFB. The case deck reads
+   127 to 195 mV over the five corners, and the cold start 141 to 191 mV (worst at ss_hot, where CFB reaches
+   -196 mV).
+   The same tie to CFB read 112 to 191 mV in the case deck but 365 mV (ff_cold) and 471 mV (ff_hot) in the cold
+   start, because it first lifts the well to CFB, and with all eight segments enabled CFB falls in about 1 ns.
+   The bleeders alone left 204 to 431 mV in the case deck. The deep n-well of S3 on CFT, which falls with CFB,
+   read 82 to 137 mV in the case deck, but in the cold start the rise of CFT in the precharge lifted the well to
+   570 mV, and the deep n-well's 77 pF to the substrate raised the peak input current at ss_cold from 230 to
+   613 mA.
+   The drawn segment does not contain the tie, which sits in the substrate and reaches the well through the
+   well pin.
 
 VDD18 sag with the sequencer running
    A sag to 1.13 V at ff_hot raised OKB at 1.168 V and stopped the phases, but the power-on reset never asserted,

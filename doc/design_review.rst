@@ -182,8 +182,10 @@ of that circuit; the figures after are from the CI run named in the README unles
        had followed VOUT down to -368 mV at ss_cold (powerdown bench).
      - rows first_phase_cfb, cfb_floor_startup, cfb_floor_powerdown and cfb_floor_steady (at least -300 mV)
        and well_forward (at most 300 mV). first_phase bench: -147 to -212 mV over the five corners. The
-       well forward bias reads 340 to 613 mV (start-up bench, five corners) and is listed as unmet, because
-       it comes from the S3 p-well lagging every phase 1 to 2 edge, not only the first.
+       well forward bias read 378 to 588 mV (start-up bench, five corners), from wells left floating at rest and
+       the S3 p-well lagging each phase 1 to 2 edge. 1 Mohm well bleeders and a phase 2 tie of the S3 p-well to
+       ground bring it to 141 to 191 mV (start-up bench, five corners, design notes "Well forward bias at the
+       phase edges").
    * - R19
      - A VDD18 sag into the window between the VDD18 detector (OKB at 1.167 V at ff_hot) and the power-on reset
        (1.0 V) stopped the phases with RUN and EN[7:0] high, so the restart skipped the precharge and soft start
@@ -231,6 +233,7 @@ of that circuit; the figures after are from the CI run named in the README unles
      - The NOR's clock PMOS sits at the rail and RUNB at the output, and the stack nodes and RUNB carry
        100 fF. Every row runs at five corners.
      - clock block deck at ff_cold: the clock peaks 25 mV above VDD18 (62 mV before). Steady at ff_cold:
-       98.4% (99.65% before). The cold start and power-down at the fast corners stay at 99.3 to 99.9%, set by
-       the kit buffers' inner node, so the 99% rows rating_margin_startup and rating_margin_powerdown are
-       listed as unmet; the 100% rows are met.
+       98.4% (99.65% before). The cold start and power-down at the fast corners then read 99.3 to 99.9%, set by
+       the inner node of the kit's output buffers. The sequencer's output buffers are now the macro's own, with
+       a MiM capacitor on the inner node, and the cold start and power-down read 98.57% at ff_cold and 98.64%
+       at ff_hot (start-up and powerdown benches), which meets the 99% rows.

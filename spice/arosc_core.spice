@@ -15,9 +15,11 @@ xgate2 vin gnd p2hb okb p2l p2bl arosc_phase_gate
 rp1 p1l p1 sky130_fd_pr__res_generic_m2 w=1 l=400
 rp1b p1bl p1b sky130_fd_pr__res_generic_m2 w=1 l=400
 rp2b p2bl p2b sky130_fd_pr__res_generic_m2 w=1 l=400
+rp2 p2l p2 sky130_fd_pr__res_generic_m2 w=1 l=400
 cp1 p1 gnd 0.2p
 cp1b p1b gnd 0.2p
 cp2b p2b gnd 0.2p
+cp2 p2 gnd 0.2p
 
 * enables and discharge
 xls_disch vin vdd18 gnd disch dischh dischhb arosc_level_shifter
@@ -38,14 +40,14 @@ xls_pre vin vdd18 gnd pre preh prehb arosc_level_shifter
 xprecharge vin vdd18 gnd cft cfb preh prehb charged pon ponb arosc_precharge_comp
 
 * segment 1 is a sixteenth of each switch, with s1 at l=1.2 so the first cold-start path stays above 4.6 ohm at ff, -20 c
-xseg1 vin gnd p1 p1b p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first
-xseg2 vin gnd p1 p1b p2b e1 e1b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg3 vin gnd p1 p1b p2b e2 e2b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg4 vin gnd p1 p1b p2b e3 e3b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg5 vin gnd p1 p1b p2b e4 e4b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg6 vin gnd p1 p1b p2b e5 e5b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg7 vin gnd p1 p1b p2b e6 e6b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
-xseg8 vin gnd p1 p1b p2b e7 e7b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg1 vin gnd p1 p1b p2 p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first
+xseg2 vin gnd p1 p1b p2 p2b e1 e1b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg3 vin gnd p1 p1b p2 p2b e2 e2b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg4 vin gnd p1 p1b p2 p2b e3 e3b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg5 vin gnd p1 p1b p2 p2b e4 e4b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg6 vin gnd p1 p1b p2 p2b e5 e5b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg7 vin gnd p1 p1b p2 p2b e6 e6b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
+xseg8 vin gnd p1 p1b p2 p2b e7 e7b cft1 cft cfb cfb out2 out3 gnd4 arosc_slice
 
 * switch branch wiring, 20 mohm each in metal4
 rw1 cft1 cft sky130_fd_pr__res_generic_m4 w=200 l=87

@@ -1,5 +1,5 @@
 * one segment of all four switches with their drivers
-.subckt arosc_slice vin gnd p1 p1b p2b en enb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
+.subckt arosc_slice vin gnd p1 p1b p2 p2b en enb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
 + ws1=7717 ls1=0.5 ws4=3993 dn1=32 dp1=80 dn23=28 dp23=70 dn4=14 dp4=35
 
 * drivers
@@ -29,4 +29,17 @@ rsb3 b3 out3 sky130_fd_pr__res_generic_m4 w=100 l=67.1
 * well junctions of the drawn segment: deep n-well 10425 um2 and 448 um, n+ 1110 um2 a side
 xj2 vin gnd a2 b2 pw2 arosc_mid_junctions
 xj3 vin gnd a3 b3 pw3 arosc_mid_junctions
+
+* phase 2 tie of s3's well to ground, a substrate nmos beside the segment
+* p2 starts to rise ahead of the gates of s2 and s4 and is not gated by the enable, because cfb falls under the
+* well of every segment. in phase 2 the well then sits between ground and cfb, so its n+ on cfb is never further
+* forward than s4's drain. 240 um to take the well's 42 pf, 28 pf of it to the deep n-well, down while cfb falls
+* by up to 1.6 v in 1 to 3 ns at ff, 85 c
+xwt3 pw3 p2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=37.5 as=37.5 pd=257.5 ps=257.5
+
+* well bleeders, 1 mohm
+* they hold a well whose selectors are both off, as in reset and the precharge, where junction leakage alone would
+* leave it up to 0.47 v over its terminals, and 42 us with the well's capacitance keeps them out of the phase edges
+xrw2 pw2 b2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
+xrw3 pw3 gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
 .ends

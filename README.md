@@ -21,8 +21,10 @@ in phase 1 S1 and S3 place CF in series with the output, in phase 2 S2 and S4 pl
                     +--- VOUT ---+--- CO --- GND
 ```
 
-The middle switches S2 and S3 are NMOS in deep n-well whose p-wells follow their lower terminal. Segment 1 of
-each switch is a sixteenth of its width and segments 2 to 8 share the rest equally. After power-down is released
+The middle switches S2 and S3 are NMOS in deep n-well whose p-wells follow their lower terminal. In phase 2
+a substrate NMOS on the phase 2 line also holds the p-well of S3 at ground, and a 1 Mohm bleeder holds each
+p-well while both of its selectors are off. Segment 1 of each switch is a sixteenth of its width and segments
+2 to 8 share the rest equally. After power-down is released
 the sequencer precharges CF to 0.95 VIN/2 through segment 1 of S1 and S4, ended by a latched comparator across
 CF, then starts the phases with phase 1 on a falling CLK edge and enables every further segment four clocks
 after the one before, which bounds the inrush of a cold start. A VDD18 sag that the VIN-domain detector sees
