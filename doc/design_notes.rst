@@ -336,6 +336,14 @@ Ripple read before the output settles (open)
    3.0 V and 49% duty the ripple reads 88.2 mV in that window and 82.8 mV from 80 to 100 us (steady bench
    copies of 100 us). The row is held in the 20 to 40 us window.
 
+Power-down run stopped at ss, -20 C
+   With the macro's own sequencer buffers and the well bleeders in place, the powerdown bench at ss_cold stopped
+   on "timestep too small" at 59.0 us, a CLK edge in power-down, on the sequencer's output bridge, and at 40.0 us
+   on the VIN source once the sequencer's outputs carried the 10 fF route load of the flow's constraints. In
+   power-down every switch is off and many nodes float on leakage. The deck gives every node 1e12 ohm to ground
+   (``rshunt``), and the run then completes with VOUT at 0.0054 mV and 0.67 uA from the supplies (powerdown
+   bench copies at ss_cold, also complete without KLU).
+
 Standby current read before CF settled
    The model bench took its standby current from 7 to 15 us of a no-load run and read 0.854 mA at tt, against
    0.655 mA from the steady bench's 20 to 40 us window, so the model's efficiency at 10 mA read about 3 points

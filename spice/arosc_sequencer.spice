@@ -23,6 +23,20 @@ aoutput [pre_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d done_d disch_d ru
 .model sequencer_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p
 
+* output routes, the 10 fF that the flow's constraints give each output
+cpre_a pre_a gnd 10f
+crun_a run_a gnd 10f
+cdisch_a disch_a gnd 10f
+cdone_a done_a gnd 10f
+cen0_a en0_a gnd 10f
+cen1_a en1_a gnd 10f
+cen2_a en2_a gnd 10f
+cen3_a en3_a gnd 10f
+cen4_a en4_a gnd 10f
+cen5_a en5_a gnd 10f
+cen6_a en6_a gnd 10f
+cen7_a en7_a gnd 10f
+
 * output buffers
 xbuf_pre pre_a gnd vdd18 pre arosc_seq_buf
 xbuf_run run_a gnd vdd18 run arosc_seq_buf
