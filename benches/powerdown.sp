@@ -65,8 +65,8 @@ cpgood pgood 0 20f
 * switch gate starts at 0, so s1 conducts at the first step and the step collapses.
 .ic v(cft)={vin/2} v(cfi)={vin/2} v(cfb)=0 v(vout)={vin/2} v(coi)={vin/2}
 * every switch is off in power-down and many nodes float on leakage alone, which stopped the ss, -20 c run on
-* a timestep too small, so each node carries 1e12 ohm to ground
-.option klu rshunt=1e12
+* a timestep too small at a clk edge, so each node carries 1e12 ohm to ground and currents converge to 0.1 na
+.option klu rshunt=1e12 abstol=1e-10
 .tran 2n 100u 0 20n
 
 .control

@@ -338,11 +338,12 @@ Ripple read before the output settles (open)
 
 Power-down run stopped at ss, -20 C
    With the macro's own sequencer buffers and the well bleeders in place, the powerdown bench at ss_cold stopped
-   on "timestep too small" at 59.0 us, a CLK edge in power-down, on the sequencer's output bridge, and at 40.0 us
-   on the VIN source once the sequencer's outputs carried the 10 fF route load of the flow's constraints. In
-   power-down every switch is off and many nodes float on leakage. The deck gives every node 1e12 ohm to ground
-   (``rshunt``), and the run then completes with VOUT at 0.0054 mV and 0.67 uA from the supplies (powerdown
-   bench copies at ss_cold, also complete without KLU).
+   on "timestep too small" at a CLK edge in power-down (59.0 us, then 41.0 us once the sequencer's outputs carried
+   the 10 fF route load of the flow's constraints), each time on a node of the sequencer's output bridge. In
+   power-down every switch is off and many nodes float on leakage. 1e12 ohm from every node to ground
+   (``rshunt``) alone did not help, and with the kit's buf_2 buffers back in place the run stopped at 38.0 us
+   as well. With the current tolerance at 0.1 nA (``abstol``) as well, the run completes with VOUT at
+   0.0052 mV and 0.67 uA from VIN in power-down (powerdown bench at ss_cold, run beside the variants named).
 
 Standby current read before CF settled
    The model bench took its standby current from 7 to 15 us of a no-load run and read 0.854 mA at tt, against
