@@ -36,7 +36,7 @@ signoff: build
 
 test: pytest signoff
 
-# signoff sim exits 1 while a row of the bench is missed (well_forward), so the run's own figure decides
+# signoff sim exits 1 whenever a row of the bench is missed, so the run's own settling figure decides
 startup-tt: build
 	-signoff sim signoff/arosc.toml startup --corner tt --out build/startup-tt
 	grep -q "^settle_us = " build/startup-tt/spec/startup/tt/run.log
