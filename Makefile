@@ -9,6 +9,7 @@ include mk/sag.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/curves.mk
+include mk/tolerance.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 
@@ -18,11 +19,12 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, all at once; only FAIL and ERROR stop the build
+# build/NAME.signoff.time holds wall, user and system seconds, signoff and its simulators together
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/$$name.signoff.log 2>&1 & \
+	  { TIMEFORMAT="%R %U %S"; time signoff run $$config > build/$$name.signoff.log 2>&1; } 2> build/$$name.signoff.time & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -33,14 +33,16 @@ ESR_O = 50e-3
 LIGHT = 0.01
 SWEEP = np.geomspace(1e-3, LOAD, 25)
 
-# run lengths in clock periods, the clock starting at 1 us
-# CF settles over about five periods because CO takes twenty times its share of each phase's charge,
-# so the light-load runs last forty periods and measure the last ten
-STEADY_PERIODS = 20
+# run lengths, the clock starting at 1 us and run at 0.5 us
+# the light and full-load runs start cf at its settled voltage and measure the last five periods, from the
+# middle of phase 1; the tolerance reference (SIGNOFF_REFERENCE=1) runs the earlier lengths, tightly
 LOADED_PERIODS = 6
 LOADED_MEASURED = 3
-LIGHT_PERIODS = 40
-LIGHT_MEASURED = 10
+MEASURED_PERIODS = 5
+REFERENCE_MEASURED = 10
+RUN_STOP = 20.5e-6
+REFERENCE_LIGHT_STOP = 81e-6
+REFERENCE_STEADY_STOP = 40e-6
 STEP_AT = 2e-6
 STEP_EDGE = 10e-9
 STEP_STOP = 8e-6
@@ -122,6 +124,15 @@ def transistor_efficiency(vout, load, power_in):
     if efficiency > 100:
         raise ModelBenchError(f"efficiency {efficiency:.2f}% is over 100%")
     return efficiency
+
+
+def start_voltages(vin, load, duty=0.5, period=PERIOD, co=CO, phase_drop=0.3):
+    """CF and VOUT once settled, as the steady bench starts them: the longer phase's share, and the offsets of
+    the settled tt runs at no load and per ampere."""
+    if not (vin > 0 and load >= 0 and 0 < duty < 1 and period > 0 and co > 0):
+        raise ModelBenchError("start voltages need a positive VIN, period and CO, a load of at least 0 and a duty in (0, 1)")
+    vcf = vin / 2 + load * (1 - 2 * duty) * period / (4 * co) + 0.77e-3 - 0.05 * load
+    return vcf, vin - vcf - phase_drop * load
 
 
 def write_table(path, header, rows):
@@ -265,8 +276,9 @@ def gate_nodes(folder, top=TOP):
 # decks
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, reference=False):
         self.folder = Path(folder)
+        self.reference = reference
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
@@ -307,7 +319,7 @@ rdis diss dis 50
 """
 
     def supply_ic(self):
-        return (f".ic v(vinb)={VIN} v(vin)={VIN} v(nbyp)={VIN} "
+        return (f".ic v(vinb)={VIN} v(vin)={VIN} v(nbyp)=0 "
                 f"v(vdd18b)={self.vdd} v(vdd18)={self.vdd}")
 
     def run(self, name, deck):
@@ -348,33 +360,36 @@ rdis diss dis 50
 
     def converter(self, load, stop, save, measure):
         saves = " ".join(f"v({node})" for node in save)
+        vcf, vout = start_voltages(VIN, load)
+        step = 2.5e-9 if self.reference else 5e-9
+        options = "option reltol=1e-4\n" if self.reference else ""
         return f"""
 * clock at 500 khz, 1.8 v through 50 ohm
 vclk clks 0 pulse(0 {self.vdd} 1u 2n 2n {PERIOD / 2 - 2e-9:.6g} {PERIOD})
 rclk clks clk 50
 
-* flying and output capacitors with their esr, and the load
+* flying and output capacitors with their esr, and the load stepping on with run
 rcf cft cfi {ESR_F}
 cf cfi cfb {CF}
 rco vout coi {ESR_O}
 co coi 0 {CO}
-iload vout 0 {load}
+iload vout 0 pwl(0 0 0.5u 0 0.502u {load})
 
 {self.supply_ic()}
-+ v(cft)={VIN - 0.2 * load} v(cfi)={VIN - 0.2 * load} v(cfb)={VIN / 2 - 0.3 * load}
-+ v(vout)={VIN / 2 - 0.3 * load} v(coi)={VIN / 2 - 0.3 * load}
++ v(cft)={VIN} v(cfi)={VIN} v(cfb)={VIN - vcf:.6g}
++ v(vout)={vout:.6g} v(coi)={vout:.6g}
 .save {saves} i(vmeas_vin) i(vmeas_vdd18)
-.tran 2n {stop:.6g} 0 5n uic
+.tran 2n {stop:.6g} 0 {step:.3g} uic
 
 .control
-run
+{options}run
 {measure}
 .endc
 """
 
     def light_deck(self, name, load):
-        stop = 1e-6 + LIGHT_PERIODS * PERIOD
-        start = stop - LIGHT_MEASURED * PERIOD
+        stop = REFERENCE_LIGHT_STOP if self.reference else RUN_STOP
+        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
         measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
 meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
 meas tran mean_iin avg i(vmeas_vin) from={start:.6g} to={stop:.6g}
@@ -402,8 +417,8 @@ meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
         return standby["mean_iin"], standby["mean_i18"], efficiency
 
     def steady(self):
-        stop = STEADY_PERIODS * PERIOD
-        start = stop - STEADY_PERIODS // 2 * PERIOD
+        stop = REFERENCE_STEADY_STOP if self.reference else RUN_STOP
+        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
         measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
 meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
 let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
@@ -472,6 +487,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def reference_run():
+    """The tolerance study's tight run, from signoff's parameter reference (0 or 1, default 0)."""
+    value = os.environ.get("SIGNOFF_REFERENCE", "0")
+    try:
+        number = float(value)
+    except ValueError:
+        raise ModelBenchError(f"SIGNOFF_REFERENCE is {value!r}, not 0 or 1") from None
+    if number not in (0, 1):
+        raise ModelBenchError(f"SIGNOFF_REFERENCE is {value!r}, not 0 or 1")
+    return number == 1
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="averaged model against the transistors at one corner")
     parser.parse_args(arguments)
@@ -479,7 +506,7 @@ def main(arguments=None):
     try:
         settings = environment()
         bench = Bench(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                      float(settings["SIGNOFF_VDD"]))
+                      float(settings["SIGNOFF_VDD"]), reference_run())
 
         # switches in operation at the full load, then the no-load currents and the light load
         switches, (tdead, edges) = bench.switches()

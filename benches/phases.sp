@@ -22,6 +22,8 @@ AROSC phase generation and dead time at the switch gates
 .include ../spice/arosc_core.spice
 
 .param iload=0.1
+.param reference=0
+.csparam reference_run={reference}
 
 * supplies
 vsrc vsrc 0 {vin}
@@ -39,9 +41,9 @@ vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clks clk 50
 vctl ctls 0 {vdd}
 rctl ctls ctl 50
-* run drops for 3.5 us in the middle, as in a power-down, and comes back after a falling clk edge
+* run drops for 3.5 us after two clock cycles, as in a power-down, and comes back after a falling clk edge
 * as the sequencer brings it, so phase 1 leads
-vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd} 6.5u {vdd} 6.502u 0 10.01u 0 10.012u {vdd})
+vrun runs 0 pwl(0 0 0.5u 0 0.502u {vdd} 4.5u {vdd} 4.502u 0 8.01u 0 8.012u {vdd})
 rrun runs run 50
 vdis diss 0 0
 rdis diss dis 50
@@ -61,9 +63,11 @@ vpar_iload par_iload 0 {iload}
 vpar_vin par_vin 0 {vin}
 
 .option klu
-.ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
+.ic v(vinb)={vin} v(vin)={vin} v(nbyp)=0 v(vdd18b)={vdd} v(vdd18)={vdd}
 + v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
-.tran 1n 16u 0 2n uic
+* two edges of each direction before run drops and after it returns
+* reference=1 is the tolerance study's run: 16 us, a 1 ns step, reltol 1e-4 and trtol 1
+.tran 1n {reference ? 16u : 12.5u} 0 {reference ? 1n : 10n} uic
 
 .control
 set num_threads=1
@@ -74,7 +78,17 @@ foreach seg 1 2 3 4 5 6 7 8
     save v(xcore.xseg{$seg}.g{$gate})
   end
 end
+* from the uic state, reltol 1e-4 or trtol 1 collapsed the first step (timestep too small at 10 ps), so the
+* reference run takes its first 20 ns at the default tolerances
+if reference_run
+  stop when time > 20n
+end
 run
+if reference_run
+  option reltol=1e-4 trtol=1
+  delete all
+  resume
+end
 set filetype=binary
 write phases.raw
 .endc

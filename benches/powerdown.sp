@@ -67,10 +67,20 @@ cpgood pgood 0 20f
 * every switch is off in power-down and many nodes float on leakage alone, which stopped the ss, -20 c run on
 * a timestep too small at a clk edge, so each node carries 1e12 ohm to ground and currents converge to 0.1 na
 .option klu rshunt=1e12 abstol=1e-10
-.tran 2n 100u 0 20n
+.param reference=0
+.csparam reference_run={reference}
+.tran 2n 100u 0 {reference ? 10n : 20n}
 
 .control
 set num_threads=1
+* the sequencer's d_cosim makes ngspice force trtol to 1 for the whole circuit, so xtrtol restores 7
+* reference=1 is the tolerance study's run, with trtol 1 and half the step; reltol 1e-4 as well
+* stops it at its first step
+if reference_run
+  set xtrtol=1
+else
+  set xtrtol=7
+end
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 set filetype=binary

@@ -47,11 +47,21 @@ vpar_vdd par_vdd 0 {vdd}
 vpar_sag par_sag 0 {sag_at}
 vpar_stop par_stop 0 {stop}
 
-.tran 10n {stop} 0 20n
+.param reference=0
+.csparam reference_run={reference}
+.tran 10n {stop} 0 {reference ? 10n : 20n}
 .save v(vdd18) v(okb) v(por) v(pre) v(run) v(disch) v(done) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(par_vin) v(par_vdd) v(par_sag) v(par_stop)
 
 .control
 set num_threads=1
+* the sequencer's d_cosim makes ngspice force trtol to 1 for the whole circuit, so xtrtol restores 7
+* reference=1 is the tolerance study's run, with trtol 1 and half the step; reltol 1e-4 as well
+* stops it at its first step
+if reference_run
+  set xtrtol=1
+else
+  set xtrtol=7
+end
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 

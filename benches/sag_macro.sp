@@ -72,13 +72,25 @@ vpar_sag par_sag 0 {sag_at}
 vpar_back par_back 0 {sag_at + fall + hold}
 vpar_stop par_stop 0 {stop}
 
-.option klu
-.tran 2n {stop} 0 20n
+.param reference=0
+.csparam reference_run={reference}
+* with trtol 7 the run stopped on a timestep too small at a clk edge while vdd18 recovered (133 us, the
+* sequencer's output bridge), so every node carries 1e12 ohm to ground and currents converge to 0.1 na
+.option klu rshunt=1e12 abstol=1e-10
+.tran 2n {stop} 0 {reference ? 10n : 20n}
 .save v(vin) v(vdd18) v(vout) v(cft) v(cfb) v(xdut.okb) v(xdut.por) v(xdut.pre) v(xdut.run) v(xdut.en0) v(xdut.en7)
 + i(vmeas_vin) v(par_sag) v(par_back) v(par_stop)
 
 .control
 set num_threads=1
+* the sequencer's d_cosim makes ngspice force trtol to 1 for the whole circuit, so xtrtol restores 7
+* reference=1 is the tolerance study's run, with trtol 1 and half the step; reltol 1e-4 as well
+* stops it at its first step
+if reference_run
+  set xtrtol=1
+else
+  set xtrtol=7
+end
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 

@@ -59,11 +59,23 @@ co coi 0 100n
 rload vout 0 30
 cpgood pgood 0 20f
 
+.param reference=0
+.csparam reference_run={reference}
+.param stop={reference ? 100u : 90u}
+.csparam stop_time={stop}
 .option klu
-.tran 2n 100u 0 20n
+.tran 2n {stop} 0 {reference ? 10n : 20n}
 
 .control
 set num_threads=1
+* the sequencer's d_cosim makes ngspice force trtol to 1 for the whole circuit, so xtrtol restores 7
+* reference=1 is the tolerance study's run, with trtol 1, half the step and 100 us; reltol 1e-4 as well
+* stops it at its first step
+if reference_run
+  set xtrtol=1
+else
+  set xtrtol=7
+end
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 set filetype=binary
@@ -71,9 +83,10 @@ shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --ou
 source stress_write.cir
 write curves.raw v(vout) i(vmeas_vin) v(pgood) v(vdd18) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7)
 
-* final value and settling
-meas tran vin_end avg v(vin) from=90u to=100u
-meas tran vout_end avg v(vout) from=90u to=100u
+* final value over the last 10 us, and settling
+let final_from = stop_time - 10u
+meas tran vin_end avg v(vin) from=$&final_from to=$&stop_time
+meas tran vout_end avg v(vout) from=$&final_from to=$&stop_time
 let ratio = vout_end/vin_end
 let band = 0.02*vout_end
 let error = abs(v(vout)-vout_end)
@@ -81,12 +94,12 @@ meas tran settle_at when error=band cross=last
 let settle_us = (settle_at - 2u)*1e6
 
 * input current, whole run and each enable window
-meas tran iin_peak max i(vmeas_vin) from=2u to=100u
+meas tran iin_peak max i(vmeas_vin) from=2u to=$&stop_time
 let iin_peak_ma = iin_peak*1000
 let vcf = v(cft)-v(cfb)
 let threshold = 0.5*v(vdd18)
 let edges = vector(9)
-let edges[8] = 100u
+let edges[8] = stop_time
 let k = 0
 foreach bit 0 1 2 3 4 5 6 7
   meas tran rise_at when v(xdut.en{$bit})=threshold rise=1
@@ -106,8 +119,8 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 
 * overshoot, bottom plate below ground and well bias
-meas tran vout_peak max v(vout) from=2u to=100u
-meas tran cfb_min min v(cfb) from=2u to=100u
+meas tran vout_peak max v(vout) from=2u to=$&stop_time
+meas tran cfb_min min v(cfb) from=2u to=$&stop_time
 let cfb_min_mv = cfb_min*1000
 let forward = -1
 foreach segment 1 2 3 4 5 6 7 8

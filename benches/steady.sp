@@ -24,10 +24,22 @@ AROSC steady state, all segments on
 .param iload=0.1
 .param duty=0.5
 .param cout=100n
+.param reference=0
+.csparam reference_run={reference}
 
-* CF settles over about five periods, because CO takes twenty times CF's share of each phase's charge.
-* Light loads run twice as long so that their input current is read settled.
-.param tstop={iload < 0.05 ? 80u : 40u}
+* cf starts at its settled voltage, because an error in it decays over five periods (co takes a twentieth of
+* each phase's charge): the longer phase's share, and the offsets of the settled tt runs at no load (0.77 mv)
+* and per ampere (-50 mv/a); the load steps on with run
+.param period=2u
+.param vcf0={vin/2 + iload*(1 - 2*duty)*period/(4*cout) + 0.77m - 0.05*iload}
+.param vout0={vin - vcf0 - 0.3*iload}
+
+* five periods to settle and five measured, each from the middle of phase 1; the tolerance reference runs
+* 40 or 80 us, measures the last ten and tightens reltol to 1e-4 (with trtol 1 as well the run stops on a
+* timestep too small at the edge of run)
+.param cycles={reference ? 10 : 5}
+.param tstop={reference ? (iload < 0.05 ? 80.5u : 40.5u) : 20.5u}
+.param tmeasure={tstop - cycles*period}
 
 * supplies
 vsrc vsrc 0 {vin}
@@ -57,51 +69,71 @@ rcf cft cfi 50m
 cf cfi cfb 2u
 rco vout coi 50m
 co coi 0 {cout}
-iload vout 0 {iload}
+iload vout 0 pwl(0 0 0.5u 0 0.502u {iload})
 
 * parameters as vectors for the control block
 vpar_iload par_iload 0 {iload}
 vpar_vin par_vin 0 {vin}
+.csparam tmeasure={tmeasure} tstop={tstop} period={period} cycles={cycles}
 
 .option klu
-.ic v(vinb)={vin} v(vin)={vin} v(nbyp)={vin} v(vdd18b)={vdd} v(vdd18)={vdd}
-+ v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
-.tran 2n {tstop} 0 5n uic
+.ic v(vinb)={vin} v(vin)={vin} v(nbyp)=0 v(vdd18b)={vdd} v(vdd18)={vdd}
++ v(cft)={vin} v(cfi)={vin} v(cfb)={vin - vcf0} v(vout)={vout0} v(coi)={vout0}
+.tran 2n {tstop} 0 {reference ? 2.5n : 5n} uic
 
 .control
 set num_threads=1
+if reference_run
+  option reltol=1e-4
+end
 run
 set filetype=binary
 shell python3 $ROOT/benches/stress.py --write-command stress.raw --folder . --out stress_write.cir
 source stress_write.cir
 let il = v(par_iload)[0]
 let tend = time[length(time)-1]
-let tbegin = tend - 20u
+let tbegin = tmeasure
 meas tran vin_avg avg v(vin) from=$&tbegin to=$&tend
 meas tran vout_avg avg v(vout) from=$&tbegin to=$&tend
-meas tran vout_max max v(vout) from=$&tbegin to=$&tend
-meas tran vout_min min v(vout) from=$&tbegin to=$&tend
-meas tran cfb_low min v(cfb) from=10u to=$&tend
+meas tran cfb_low min v(cfb) from=1u to=$&tend
 let pin_t = v(vin)*i(vmeas_vin)
 let p18_t = v(vdd18)*i(vmeas_vdd18)
 meas tran pin avg pin_t from=$&tbegin to=$&tend
 meas tran p18 avg p18_t from=$&tbegin to=$&tend
 meas tran iin avg i(vmeas_vin) from=$&tbegin to=$&tend
 meas tran i18 avg i(vmeas_vdd18) from=$&tbegin to=$&tend
-let ripple = (vout_max - vout_min)*1000
-let iin_ma = (iin + i18)*1000
-let iin_vdd18_ma = i18*1000
-let cfb_min_mv = cfb_low*1000
-echo "ripple_mv = $&ripple"
-echo "iin_ma = $&iin_ma"
-echo "iin_vdd18_ma = $&iin_vdd18_ma"
-echo "cfb_min_mv = $&cfb_min_mv"
-if il > 0
-  let rout = (vin_avg/2 - vout_avg)/il
-  let eff = 100*vout_avg*il/(pin + p18)
-  echo "rout_ohm = $&rout"
-  echo "eff_pct = $&eff"
+
+* ripple of each measured cycle, the worst kept
+let cycle_ripple = vector(cycles)
+let k = 0
+while k < cycles
+  let from = tbegin + k*period
+  let to = from + period
+  meas tran cycle_max max v(vout) from=$&from to=$&to
+  meas tran cycle_min min v(vout) from=$&from to=$&to
+  let cycle_ripple[k] = (cycle_max - cycle_min)*1000
+  let k = k + 1
 end
-print vin_avg vout_avg
+echo "ripple of each measured cycle in mV: $&cycle_ripple"
+
+if tend lt tstop - 1n
+  echo "error: the transient stopped at $&tend s"
+else
+  let ripple = vecmax(cycle_ripple)
+  let iin_ma = (iin + i18)*1000
+  let iin_vdd18_ma = i18*1000
+  let cfb_min_mv = cfb_low*1000
+  echo "ripple_mv = $&ripple"
+  echo "iin_ma = $&iin_ma"
+  echo "iin_vdd18_ma = $&iin_vdd18_ma"
+  echo "cfb_min_mv = $&cfb_min_mv"
+  if il > 0
+    let rout = (vin_avg/2 - vout_avg)/il
+    let eff = 100*vout_avg*il/(pin + p18)
+    echo "rout_ohm = $&rout"
+    echo "eff_pct = $&eff"
+  end
+  print vin_avg vout_avg
+end
 .endc
 .end

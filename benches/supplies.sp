@@ -71,12 +71,22 @@ vpar_order par_order 0 {order}
 vpar_ramp par_ramp 0 {ramp}
 vpar_stop par_stop 0 {stop}
 
+.param reference=0
+.csparam reference_run={reference}
 .option klu
 * a 2 ms ramp gets 100 ns steps between clock edges
-.tran 2n {stop} 0 {max(20n, ramp/20000)}
+.tran 2n {stop} 0 {max(20n, ramp/20000)/(1 + reference)}
 
 .control
 set num_threads=1
+* the sequencer's d_cosim makes ngspice force trtol to 1 for the whole circuit, so xtrtol restores 7
+* reference=1 is the tolerance study's run, with trtol 1 and half the step; reltol 1e-4 as well
+* stops it at its first step
+if reference_run
+  set xtrtol=1
+else
+  set xtrtol=7
+end
 shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
 run
 set filetype=binary

@@ -421,3 +421,40 @@ def test_write_table_round_trip(tmp_path):
     path = tmp_path / "efficiency.csv"
     model.write_table(path, ("load_ma", "model_pct"), [(1.0, 61.25), (100.0, 97.0)])
     assert path.read_text() == "load_ma,model_pct\n1,61.25\n100,97\n"
+
+
+# start voltages and the tolerance reference
+
+def test_start_voltages_known_answer():
+    vcf, vout = model.start_voltages(3.0, 0.1, duty=0.49)
+    assert vcf == pytest.approx(1.5 + 0.01 + 0.77e-3 - 0.005, abs=1e-9)
+    assert vout == pytest.approx(3.0 - vcf - 0.03, abs=1e-9)
+
+
+def test_start_voltages_follow_the_longer_phase():
+    longer_phase1, _ = model.start_voltages(3.0, 0.1, duty=0.49)
+    longer_phase2, _ = model.start_voltages(3.0, 0.1, duty=0.51)
+    assert longer_phase1 - longer_phase2 == pytest.approx(0.02, abs=1e-9)
+    assert model.start_voltages(3.0, 0.0)[0] == pytest.approx(1.50077, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.1), (3.0, -0.1), (3.0, 0.1, 0.0), (3.0, 0.1, 1.0)])
+def test_start_voltages_refuse_bad_input(arguments):
+    with pytest.raises(ModelBenchError):
+        model.start_voltages(*arguments)
+
+
+@pytest.mark.parametrize("value, expected", [("1", True), ("0", False), ("1.0", True), (None, False)])
+def test_reference_run_reads_the_parameter(monkeypatch, value, expected):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_REFERENCE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_REFERENCE", value)
+    assert model.reference_run() is expected
+
+
+@pytest.mark.parametrize("value", ["2", "yes", ""])
+def test_reference_run_refuses_other_values(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_REFERENCE", value)
+    with pytest.raises(ModelBenchError):
+        model.reference_run()
