@@ -34,13 +34,12 @@ LIGHT = 0.01
 SWEEP = np.geomspace(1e-3, LOAD, 25)
 
 # run lengths, the clock starting at 1 us and run at 0.5 us
-# the light and full-load runs start cf at its settled voltage and measure the last five periods, from the
-# middle of phase 1; the tolerance reference (SIGNOFF_REFERENCE=1) runs the earlier lengths, tightly
-LOADED_PERIODS = 6
+# every run starts cf at its settled voltage and measures its last periods from the middle of phase 1, the
+# switches over the last three; the tolerance reference (SIGNOFF_REFERENCE=1) runs the earlier lengths, tightly
 LOADED_MEASURED = 3
-MEASURED_PERIODS = 5
+MEASURED_PERIODS = 3
 REFERENCE_MEASURED = 10
-RUN_STOP = 20.5e-6
+RUN_STOP = 12.5e-6
 REFERENCE_LIGHT_STOP = 81e-6
 REFERENCE_STEADY_STOP = 40e-6
 STEP_AT = 2e-6
@@ -131,7 +130,7 @@ def start_voltages(vin, load, duty=0.5, period=PERIOD, co=CO, phase_drop=0.3):
     the settled tt runs at no load and per ampere."""
     if not (vin > 0 and load >= 0 and 0 < duty < 1 and period > 0 and co > 0):
         raise ModelBenchError("start voltages need a positive VIN, period and CO, a load of at least 0 and a duty in (0, 1)")
-    vcf = vin / 2 + load * (1 - 2 * duty) * period / (4 * co) + 0.77e-3 - 0.05 * load
+    vcf = vin / 2 + load * (1 - 2 * duty) * period / (4 * co) + 0.77e-3 - load * (0.05 + 0.053 * (3.0 - vin))
     return vcf, vin - vcf - phase_drop * load
 
 
@@ -346,17 +345,28 @@ rdis diss dis 50
             logs.append(log)
         return logs
 
-    def switches(self):
-        """Branch resistances and dead time from a few loaded cycles of the core."""
+    def loaded(self):
+        """Branch resistances and dead time over the last few periods of one run at the full load, and its
+        output resistance and efficiency over the measured periods."""
         # a static test with one phase held on reads s3 about 20% low, because in operation its well
         # selector leaves the well below the source while both terminals are within a threshold
-        stop = 1e-6 + LOADED_PERIODS * PERIOD
-        start = stop - LOADED_MEASURED * PERIOD
-        measure = "set filetype=binary\nwrite loaded.raw"
-        body = self.converter(LOAD, stop, ["vin", "vout", "cft", "cfb", "cfi"] + self.gates, measure)
-        self.run("loaded", self.transistor_deck("AROSC switches at the full load", body))
+        stop = REFERENCE_STEADY_STOP if self.reference else RUN_STOP
+        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
+        branches_from = stop - LOADED_MEASURED * PERIOD
+        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
+meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
+let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
+meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
+{report("mean_vin", "mean_vout", "mean_pin")}
+set filetype=binary
+write loaded.raw"""
+        body = self.converter(LOAD, stop, ["vin", "vout", "vdd18", "cft", "cfb", "cfi"] + self.gates, measure)
+        log = self.run("loaded", self.transistor_deck("AROSC at the full load", body))
+        values = results(log, ("mean_vin", "mean_vout", "mean_pin"))
+        values["efficiency"] = transistor_efficiency(values["mean_vout"], LOAD, values["mean_pin"])
         vectors = rawfile.read(self.folder / "loaded.raw")
-        return branch_resistances(vectors, start), mean_dead_time(vectors, start)
+        return (branch_resistances(vectors, branches_from), mean_dead_time(vectors, branches_from),
+                output_resistance(values["mean_vin"], values["mean_vout"], LOAD), values)
 
     def converter(self, load, stop, save, measure):
         saves = " ".join(f"v({node})" for node in save)
@@ -415,21 +425,6 @@ meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
                 values = results(logs[name], wanted)
                 efficiency[load] = transistor_efficiency(values["mean_vout"], load, values["mean_pin"])
         return standby["mean_iin"], standby["mean_i18"], efficiency
-
-    def steady(self):
-        stop = REFERENCE_STEADY_STOP if self.reference else RUN_STOP
-        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
-        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
-meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
-let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
-meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
-{report("mean_vin", "mean_vout", "mean_pin")}
-"""
-        body = self.converter(LOAD, stop, ["vin", "vout", "vdd18"], measure)
-        log = self.run("steady", self.transistor_deck("AROSC steady state at the full load", body))
-        values = results(log, ("mean_vin", "mean_vout", "mean_pin"))
-        values["efficiency"] = transistor_efficiency(values["mean_vout"], LOAD, values["mean_pin"])
-        return output_resistance(values["mean_vin"], values["mean_vout"], LOAD), values
 
     def model_card(self, rt, tdead, istandby, istandby18):
         return (f".model arosc_avg arosc ratio={RATIO} rt={rt:.6g} cf={CF} co={CO} esr_o={ESR_O} "
@@ -509,7 +504,7 @@ def main(arguments=None):
                       float(settings["SIGNOFF_VDD"]), reference_run())
 
         # switches in operation at the full load, then the no-load currents and the light load
-        switches, (tdead, edges) = bench.switches()
+        switches, (tdead, edges), rout_transistor, steady = bench.loaded()
         rt, phase1, phase2 = total_resistance(switches["s1"], switches["s2"], switches["s3"], switches["s4"], ESR_F)
         istandby, istandby18, light = bench.light_runs([LIGHT])
 
@@ -532,7 +527,6 @@ def main(arguments=None):
         if abs(rout_model - (closed + rdead)) > 1e-3 * (closed + rdead):
             raise ModelBenchError(f"the compiled model gives {rout_model:.5f} ohm against "
                                   f"{closed + rdead:.5f} ohm from the closed form")
-        rout_transistor, steady = bench.steady()
         print(f"rout_model_ohm = {rout_model:.5f}")
         print(f"rout_transistor_ohm = {rout_transistor:.5f}")
         print(f"rout_error_pct = {error_pct(rout_model, rout_transistor):.3f}")

@@ -67,7 +67,7 @@ vpar_vin par_vin 0 {vin}
 + v(cft)={vin-0.2*iload} v(cfi)={vin-0.2*iload} v(cfb)={vin/2-0.3*iload} v(vout)={vin/2-0.3*iload} v(coi)={vin/2-0.3*iload}
 * two edges of each direction before run drops and after it returns
 * reference=1 is the tolerance study's run: 16 us, a 1 ns step, reltol 1e-4 and trtol 1
-.tran 1n {reference ? 16u : 12.5u} 0 {reference ? 1n : 10n} uic
+.tran 1n {reference ? 16u : 12.5u} 0 {reference ? 1n : 20n} uic
 
 .control
 set num_threads=1

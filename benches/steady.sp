@@ -28,17 +28,17 @@ AROSC steady state, all segments on
 .csparam reference_run={reference}
 
 * cf starts at its settled voltage, because an error in it decays over five periods (co takes a twentieth of
-* each phase's charge): the longer phase's share, and the offsets of the settled tt runs at no load (0.77 mv)
-* and per ampere (-50 mv/a); the load steps on with run
+* each phase's charge): the longer phase's share, and the offsets of settled tt runs at no load (0.77 mv)
+* and per ampere (-50 mv/a at vin 3.0 v, -77 mv/a at 2.5 v); the load steps on with run
 .param period=2u
-.param vcf0={vin/2 + iload*(1 - 2*duty)*period/(4*cout) + 0.77m - 0.05*iload}
+.param vcf0={vin/2 + iload*(1 - 2*duty)*period/(4*cout) + 0.77m - iload*(0.05 + 0.053*(3.0 - vin))}
 .param vout0={vin - vcf0 - 0.3*iload}
 
-* five periods to settle and five measured, each from the middle of phase 1; the tolerance reference runs
+* three periods to settle and three measured, each from the middle of phase 1; the tolerance reference runs
 * 40 or 80 us, measures the last ten and tightens reltol to 1e-4 (with trtol 1 as well the run stops on a
 * timestep too small at the edge of run)
-.param cycles={reference ? 10 : 5}
-.param tstop={reference ? (iload < 0.05 ? 80.5u : 40.5u) : 20.5u}
+.param cycles={reference ? 10 : 3}
+.param tstop={reference ? (iload < 0.05 ? 80.5u : 40.5u) : 12.5u}
 .param tmeasure={tstop - cycles*period}
 
 * supplies

@@ -67,11 +67,13 @@ def parse_folder(name, corners):
 
 
 def figures(folder):
-    """Every "name = number" line of a run's log and of its post script's log, in order."""
-    if not (folder / "run.log").is_file():
-        raise ToleranceError(f"{folder} has no run.log")
+    """Every "name = number" line of a run's log (a deck's run.log or a command bench's command.log) and of its
+    post script's log, in order."""
+    logs = [log for log in ("run.log", "command.log") if (folder / log).is_file()]
+    if not logs:
+        raise ToleranceError(f"{folder} has no run.log or command.log")
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in logs + ["post.log"]:
         path = folder / log
         if not path.is_file():
             continue

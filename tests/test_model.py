@@ -429,6 +429,7 @@ def test_start_voltages_known_answer():
     vcf, vout = model.start_voltages(3.0, 0.1, duty=0.49)
     assert vcf == pytest.approx(1.5 + 0.01 + 0.77e-3 - 0.005, abs=1e-9)
     assert vout == pytest.approx(3.0 - vcf - 0.03, abs=1e-9)
+    assert model.start_voltages(2.5, 0.1)[0] == pytest.approx(1.25 + 0.77e-3 - 0.1 * (0.05 + 0.053 * 0.5), abs=1e-9)
 
 
 def test_start_voltages_follow_the_longer_phase():

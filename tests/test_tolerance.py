@@ -77,3 +77,9 @@ def test_numbers():
     assert tolerance.number("3.0") == 3.0
     with pytest.raises(ToleranceError):
         tolerance.number("4.0.0")
+
+
+def test_command_bench_log():
+    lines = by_figure(tolerance.compare(CASES / "command", CONFIG))
+    assert lines[("phases tt", "dead_ns")] == ["4", "3.8", "-0.2", "3", "0.067"]
+    assert lines[("phases tt", "dead_max_ns")][:3] == ["5", "5", "+0"]
