@@ -230,6 +230,25 @@ Precharge comparator chatter
    the latch was removed. The toggling finishes the charge in steps against that drop and stops when the
    sequencer leaves the precharge. CF stays at VIN/2 and no limit is broken, so the case is left open.
 
+CF charged by a slow VIN ramp (open)
+   With VIN ramped first over 100 us and VDD18 still at 0 V, CFT followed VIN from about 50 us on while CFB
+   stayed near ground, so CF held 2.72 V at 100 us and 2.92 V at 110 us. The power-on reset released at
+   185.8 us, the precharge comparator reported CF charged at once, and VOUT reached 1.973 V, above the 1.95 V
+   rating of the 1.8 V devices on VOUT. The deck of c87af2c, with trtol 1 and run to 110 us, gave the same CF
+   voltages to four digits, so the charge comes from the circuit and not from the tolerance. The path from VIN
+   to CFT has not been found, and the case stands in signoff/pending. With 10 us ramps CF reached 1.33 V
+   before VDD18 rose and VOUT peaked at 1.494 V (supplies bench at tt, ``make supplies`` on the tree of
+   c87af2c with the decks of this change, schematic with the extracted segment).
+
+   =====  ======  ==========  =========  ==========  =============  ==============  ======
+   first  ramp    peak input  peak VOUT  final VOUT  reset release  VIN at release  stress
+   =====  ======  ==========  =========  ==========  =============  ==============  ======
+   VIN    10 us   356.1 mA    1.494 V    1.484 V     23.4 us        3.00 V          93.80%
+   VIN    100 us  331.4 mA    1.973 V    1.484 V     185.8 us       3.00 V          93.74%
+   VDD18  10 us   362.0 mA    1.494 V    1.484 V     21.5 us        2.79 V          93.80%
+   VDD18  100 us  333.8 mA    1.576 V    1.484 V     170.4 us       2.05 V          93.76%
+   =====  ======  ==========  =========  ==========  =============  ==============  ======
+
 Review of the first circuit
 ---------------------------
 
@@ -330,11 +349,12 @@ Phases conducting unequally
    longer, because S1 turns off one stage after S3. The RC delay ahead of phase 2 is a sixth shorter, which
    leaves 1.0 ns and dead times of 7.6 to 8.0 ns (phases bench, ss_cold).
 
-Ripple read before the output settles (open)
-   The steady bench measures ripple from 20 to 40 us, while the difference between the two phases' output
-   levels is still settling from its initial conditions with a time constant of about 11 us. At ss_cold, VIN
-   3.0 V and 49% duty the ripple reads 88.2 mV in that window and 82.8 mV from 80 to 100 us (steady bench
-   copies of 100 us). The row is held in the 20 to 40 us window.
+Ripple read before the output settles
+   The steady bench measured ripple from 20 to 40 us, while the difference between the two phases' output
+   levels was still settling from its initial conditions with a time constant of about 11 us. At ss_cold, VIN
+   3.0 V and 49% duty the ripple read 88.2 mV in that window and 82.8 mV from 80 to 100 us (steady bench
+   copies of 100 us). The bench now starts at the settled voltages (Steady bench started away from its steady
+   state, under Sign-off cost).
 
 Power-down run stopped at ss, -20 C
    With the macro's own sequencer buffers and the well bleeders in place, the powerdown bench at ss_cold stopped
@@ -380,6 +400,271 @@ Model bench on the new dead-time interface
    The model bench stopped with a TypeError after deadtime.py split the switch and phase intervals, because it
    called the old phase_intervals. It takes the switch intervals first, and its test vectors carry the middle
    switches' terminals.
+
+Sign-off cost
+-------------
+
+The sign-off of the 2:1 converter took 320 CPU-minutes and 45 minutes on 8 cores in the CI run of c87af2c, of
+which the 36 steady runs took 110, the five cold starts 57, the five power-down runs 32 and the 25 phases runs
+29. The entries below record what made each bench dear and what its change moved. Every row keeps its
+corners, conditions and sample counts. Figures are from runs beside other runs on the same 8 cores, so the CPU
+times are higher than in CI, and each comparison was run on one tree with the old and the new deck.
+
+Transient tolerance forced by d_cosim
+   Every deck that contains the sequencer holds its d_cosim, an XSPICE 'A' device, and ngspice then cuts trtol
+   from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The startup, powerdown,
+   sag, sag_macro and supplies decks set ``xtrtol=7`` before ``run``, which keeps the default. At tt the cold
+   start read 368.70 mA of peak input current against 368.55 mA, -159.5 mV lowest CFB against -158.6 mV,
+   149.2 mV well forward bias against 148.3 mV and the same settling (44.013 us), ratio (0.49475) and stress
+   (93.80 against 93.81%). The enable-window peaks moved by at most 1.0% (190.7 against 188.8 mA after EN[1]).
+   The power-down run read -98.3 mV lowest CFB against -100.3 mV, 93.77 against 93.81% stress and the same
+   discharge, gate and standby figures to within 0.3%. The runs took 542 against 1071 CPU-seconds (cold start,
+   which also stops at 90 us) and 369 against 616 CPU-seconds (power-down) (startup and powerdown benches at
+   tt, the decks of c87af2c against the new ones, schematic with the extracted segment).
+
+Cold start ends at 90 us
+   The cold start ran to 100 us, although its figures are read earlier. PD falls at 2 us, EN[7] rises at
+   69.0 us at tt and 73.0 us at ss_hot, and VOUT last leaves its 2% band at 46.0 us and 57.0 us. The run now
+   ends at 90 us and takes its final value from 80 to 90 us, 7 us after EN[7] at ss_hot, where VOUT has
+   settled after that step (1.22892 V from 75 to 77 us against 1.22903 V from 80 to 90 us). The last enable
+   window ends with the run. An 80 us run would begin its final window before EN[7] at ss_hot, and moved the
+   settling time there from 55.0 to 54.0 us. At ss_hot the 90 us run reads every figure of the 100 us run at
+   the same trtol except the ratio (0.491693 against 0.491691) and the highest VOUT (1.23692 against 1.23708 V).
+   That peak is the top of the ripple, which still rises by about 0.01 mV/us at the end of the run, not an
+   overshoot. The power-down run keeps its 100 us, because its lowest CFB falls in the warm wake-up that ends
+   the run (-98.3 mV at 69.0 us at tt) and every part of the run carries the stress reading (startup bench at
+   tt and ss_hot, powerdown bench at tt, schematic with the extracted segment).
+
+Steady bench started away from its steady state
+   The steady bench started the VIN bypass capacitor with both plates at VIN, so it started empty and VIN read
+   0.64 V at time zero, and CO carried the load alone while RUN was low for the first 0.5 us (50 nC at 100 mA).
+   Both left CF tens of millivolts from its settled voltage. That error decays with a time constant of about
+   9 us, because CO takes a twentieth of each phase's charge, so the 20 to 40 us window read an output that
+   was still settling. In 100 us copies of the bench at tt, VIN 3.0 V and 100 mA, the ripple read 70.1 mV at
+   50% duty in that window against 62.2 mV settled, about 87 mV at 49% against 80.7 mV, and 69.1 mV at 51%
+   against 71.0 mV, because that run settled from below. The efficiency read 97.14% against 96.73% settled,
+   because CF gave up its excess charge while it settled.
+
+   Once settled, the output sits a step higher in phase 2 than in phase 1 whenever phase 1 conducts longer,
+   because CF must take back in phase 1 what it gave in phase 2. The step is I_O (t_1 - t_2)/(2 CO), 20 mV at
+   100 mA and 49% duty, and CF sits half of it above VIN/2. The bypass capacitor now starts charged, the load
+   steps on with RUN, and CF starts at VIN/2 + I_O (1 - 2 d) T_C/(4 CO) plus the offsets that settled runs at
+   tt read: 0.77 mV at no load, and -50 mV per ampere at VIN 3.0 V and -77 mV per ampere at 2.5 V, where the
+   middle switches have less drive. The bench runs 12.5 us, lets three periods settle and measures the next
+   three, each from the middle of phase 1, in place of 40 us (80 us under 50 mA) with the last 20 us measured.
+   The model bench starts its runs the same way, measures the last three periods of 12.5 us in place of 40 and
+   81 us, and takes the switch resistances and the transistors' output resistance and efficiency from one run
+   at 100 mA in place of two. A version of 20.5 us, measuring five periods after five, read 83.43 mV of
+   ripple, 0.31081 ohm and 96.813% at ss_cold, VIN 3.0 V, 100 mA and 49% duty, and a 60.5 us copy that
+   measured its last five periods 83.48 mV, 0.31082 ohm and 96.821%. The CI run of c87af2c had read 89.05 mV
+   there (steady bench, schematic with the extracted segment). Runs of 50.5 us from the start with -50 mV per
+   ampere settled CF 2.6 mV lower at tt, VIN 2.5 V, 1.1 mV lower at ss_hot, 3.0 V and 3.8 mV lower at ss_hot,
+   2.5 V, which gave the VIN term; the corners' own offsets are left to the three settling periods.
+
+Ripple of each cycle
+   The ripple was the window's peak-to-peak, and in the CI run of c87af2c its minimum and maximum fell on the
+   first phase edge of the window in every 50% and 49% run and on the last one in every 51% run. The bench now
+   prints the peak-to-peak of each measured cycle, from the middle of phase 1 to the next, and ripple_mv is the
+   worst of them. In the CI run of af0e394 the three cycles of each 100 mA run differed by at most 0.84 mV
+   (ff_hot, VIN 2.5 V, 49%, rising from 73.18 to 74.03 mV), by at most 0.35 mV at VIN 3.0 V, and by 0.013 mV
+   in the run that sets ripple_duty (ss_cold, VIN 3.0 V, 49%, 83.29 mV), each under a tenth of its row's
+   margin. At VIN 2.5 V the fast corners still rise and the slow ones at ss_cold still fall,
+   because the offsets of CF's start come from tt. Settled, the duty limits read 80.7 and 71.0 mV at tt, VIN
+   3.0 V, against 62.1 mV at 50% (reference runs of the tolerance study), so both limits raise the ripple and 49%
+   raises it most.
+
+Phases bench shortened
+   The phases bench ran 16 us with a 2 ns maximum step, and most of its 10,265 time points at tt were set by the
+   maximum step, not by the edges. RUN now drops at 4.5 us and returns at 8.01 us, still just after a falling CLK
+   edge, so 12.5 us holds two edges of each direction before the drop and after the restart, and the maximum step
+   is 20 ns. At tt dead_ns read 4.328, 4.320 and 4.316 ns and dead_max_ns 5.000, 4.998 and 5.002 ns with a 2, 10
+   and 20 ns step. Against the old deck the new one with the 10 ns step read dead_ns 4.320 against 4.324 ns at tt
+   and 2.052 against 2.044 ns at ff_hot, dead_max_ns 4.998 against 5.000 and 3.063 against 3.064 ns, in 85.7
+   against 157.8 and 78.6 against 150.3 CPU-seconds. The deck now takes the 20 ns step, which saved another 8 CPU-
+   seconds at tt. The planted dead-time fault still fails the shorter bench at tt (dead_ns -3.358 ns on a copy
+   with the patch applied). Like the steady bench, the deck started its VIN bypass capacitor empty, and it now
+   starts it charged (phases bench, schematic with the extracted segment).
+
+Reference runs stopped at their first step
+   The tolerance study's reference was to run with trtol 1 and reltol 1e-4 together. From the uic state the
+   phases bench then stopped at 10 ps with "timestep too small", the steady bench at the edge of RUN
+   (0.5 us, on the DIS source), and the cold start at 0.30 ns on the clock source. Each setting alone ran on.
+   The phases bench therefore takes its first 20 ns at the default tolerances, then sets both and resumes. The
+   same stop and resume aborted the steady bench and the cold start, so their references keep one of the two:
+   the steady and model benches tighten reltol to 1e-4 with trtol 7, and the whole-macro benches keep the
+   trtol of 1 that d_cosim forces with the default reltol, which are the settings of the CI run of c87af2c.
+   Every reference also halves the maximum step and runs the earlier length.
+
+Well bleeders in the simulation
+   The sixteen 1 Mohm well bleeders are res_xhigh_po. A steady run at tt, VIN 3.0 V, 100 mA took 126.8
+   CPU-seconds with them and 114.0 with ideal 1 Mohm resistors in their place, with the same figures to
+   0.01 mV and 0.05% of stress. They cost a tenth of a steady run, and the circuit keeps them.
+
+Whole-macro sag stopped on the recovery
+   With ``xtrtol=7`` the whole-macro sag (``make sag``, tt) stopped at 133.0 us on "timestep too small" at the
+   sequencer's output bridge, 2 ns after a rising CLK edge while VDD18 came back from 1.0 V. Copies of the deck
+   ran past that point with trtol 3, and with trtol 7 together with the powerdown bench's 1e12 ohm from every
+   node to ground and 0.1 nA current tolerance, which the deck now carries. The whole run then read OKB
+   released and the precharge started again at 136.87 us, RUN at most 0.14 mV while OKB was asserted, VOUT at
+   least -0.14 mV, and 332.6 mA of peak input current and 1.4941 V of peak VOUT in the recovery, in 840
+   CPU-seconds (sag_macro bench at tt, schematic with the extracted segment). The deck of c87af2c, with
+   trtol 1, was stopped unfinished after 43 CPU-minutes.
+
+Tolerance study
+   ``make tolerance`` runs each long bench at tt twice, with the CI settings (``reference=0``) and with the
+   reference (``reference=1``): the steady bench at every condition that its rows read at tt, the startup,
+   powerdown and model benches, and the phases bench without mismatch samples. doc/tolerance.py then prints
+   every figure side by side, with the margin of the reference figure to the nearest limit of the rows that
+   judge it at that condition, and the difference as a fraction of that margin, flagged from a tenth on. The
+   references run the earlier length with half the maximum step, and with reltol 1e-4, trtol 1 or both as
+   ngspice completes them (Reference runs stopped at their first step). The table below was written by
+   doc/tolerance.py from the pairs of mk/tolerance.mk, each run with its own command on the decks of af0e394
+   (schematic with the extracted segment). The reference runs of the steady, model and phases benches were
+   made on the decks of 5757b16, whose reference settings and start are the same, and the startup and powerdown
+   pairs come from that tree too, whose decks are unchanged since. No figure is flagged. The largest fraction
+   is 0.099 of the margin, the ripple at VIN 2.5 V and 49% duty: its three measured cycles still rise from
+   75.98 to 76.40 mV while the reference's ten still fall from 77.62 to 77.34 mV, so that figure reads about
+   1 mV under its settled value at tt.
+
+   =====================================  ========================  ============  ============  ==========  ============  =========
+   run                                    figure                    reference     CI            difference  margin at tt  of margin
+   =====================================  ========================  ============  ============  ==========  ============  =========
+   model tt                               dead_mean_ns              4.605         4.568         -0.037
+   model tt                               eff_light_error_pt        0.001         0.028         +0.027      0.999         0.027
+   model tt                               eff_light_model_pct       88.902        88.998        +0.096
+   model tt                               eff_light_transistor_pct  88.903        89.026        +0.123
+   model tt                               istandby18_ua             1.997         1.991         -0.006
+   model tt                               istandby_ma               0.6114        0.6053        -0.0061
+   model tt                               loadstep_mv               31.423        31.415        -0.008      68.58         0.000
+   model tt                               r_s1_ohm                  0.1549        0.15501       +0.00011
+   model tt                               r_s2_ohm                  0.10461       0.10471       +0.0001
+   model tt                               r_s3_ohm                  0.14063       0.14051       -0.00012
+   model tt                               r_s4_ohm                  0.0883        0.08812       -0.00018
+   model tt                               rout_closed_ohm           0.30923       0.30915       -8e-05
+   model tt                               rout_error_pct            2.574         2.578         +0.004      7.426         0.001
+   model tt                               rout_model_ohm            0.30923       0.30915       -8e-05
+   model tt                               rout_transistor_ohm       0.3174        0.31733       -7e-05
+   model tt                               rt_ohm                    0.29423       0.29417       -6e-05
+   phases tt                              dead_max_ns               5.011         4.963         -0.048      9.989         0.005
+   phases tt                              dead_ns                   4.359         4.327         -0.032      3.359         0.010
+   powerdown tt                           cfb_min_mv                -100.344      -98.3442      +2          199.7         0.010
+   powerdown tt                           gate_on_mv                0.00289083    0.00289946    +8.63e-06   100           0.000
+   powerdown tt                           iin_ua                    1.12706       1.12695       -0.00011
+   powerdown tt                           stress_pct                93.81         93.77         -0.04       5.19          0.008
+   powerdown tt                           vcf_wake_v                1.51279       1.51051       -0.00228
+   powerdown tt                           vout_mv                   0.00530867    0.00530522    -3.45e-06   49.99         0.000
+   powerdown tt                           vout_wake_min_v           -0.000288577  -0.000130543  +0.000158
+   startup tt                             cfb_min_mv                -159.088      -159.521      -0.433      140.9         0.003
+   startup tt                             iin_peak_en0_ma           166.506       166.318       -0.188
+   startup tt                             iin_peak_en1_ma           188.37        190.733       +2.363
+   startup tt                             iin_peak_en2_ma           227.85        228.942       +1.092
+   startup tt                             iin_peak_en3_ma           256.456       259.217       +2.761
+   startup tt                             iin_peak_en4_ma           279.221       280.36        +1.139
+   startup tt                             iin_peak_en5_ma           298.235       299.755       +1.52
+   startup tt                             iin_peak_en6_ma           316.049       318.233       +2.184
+   startup tt                             iin_peak_en7_ma           331.806       332.609       +0.803
+   startup tt                             iin_peak_ma               368.545       368.701       +0.156      331.5         0.000
+   startup tt                             ratio                     0.494745      0.494751      +6e-06      0.005255      0.001
+   startup tt                             settle_us                 44.0133       44.0133       +0          27.99         0.000
+   startup tt                             stress_pct                93.81         93.8          -0.01       5.19          0.002
+   startup tt                             vcf_en0_v                 1.40207       1.40244       +0.00037
+   startup tt                             vcf_en1_v                 1.47662       1.47687       +0.00025
+   startup tt                             vcf_en2_v                 1.4867        1.48681       +0.00011
+   startup tt                             vcf_en3_v                 1.49836       1.4984        +4e-05
+   startup tt                             vcf_en4_v                 1.50492       1.50494       +2e-05
+   startup tt                             vcf_en5_v                 1.50841       1.50842       +1e-05
+   startup tt                             vcf_en6_v                 1.51029       1.51029       +0
+   startup tt                             vcf_en7_v                 1.51135       1.51135       +0
+   startup tt                             vout_peak_v               1.49412       1.49413       +1e-05      0.4559        0.000
+   startup tt                             well_forward_mv           148.776       149.182       +0.406      151.2         0.003
+   steady tt duty=0.49 iload=0.1 vin=2.5  cfb_min_mv                -81.9605      -81.5117      +0.4488
+   steady tt duty=0.49 iload=0.1 vin=2.5  eff_pct                   95.8786       95.8003       -0.0783
+   steady tt duty=0.49 iload=0.1 vin=2.5  iin_ma                    50.4824       50.5242       +0.0418
+   steady tt duty=0.49 iload=0.1 vin=2.5  iin_vdd18_ma              0.00199377    0.00198659    -7.18e-06
+   steady tt duty=0.49 iload=0.1 vin=2.5  ripple_mv                 77.62         76.398        -1.222      12.38         0.099
+   steady tt duty=0.49 iload=0.1 vin=2.5  rout_ohm                  0.40236       0.402225      -0.000135
+   steady tt duty=0.49 iload=0.1 vin=2.5  stress_pct                93.81         93.89         +0.08
+   steady tt duty=0.49 iload=0.1 vin=2.5  vin_avg                   2.49899       2.49899       -1e-06
+   steady tt duty=0.49 iload=0.1 vin=2.5  vout_avg                  1.20926       1.20927       +1.3e-05
+   steady tt duty=0.49 iload=0.1 vin=3.0  cfb_min_mv                -80.4295      -79.2854      +1.144
+   steady tt duty=0.49 iload=0.1 vin=3.0  eff_pct                   96.7189       96.7621       +0.0432
+   steady tt duty=0.49 iload=0.1 vin=3.0  iin_ma                    50.6096       50.5876       -0.022
+   steady tt duty=0.49 iload=0.1 vin=3.0  iin_vdd18_ma              0.00199712    0.0019914     -5.72e-06
+   steady tt duty=0.49 iload=0.1 vin=3.0  ripple_mv                 80.7          80.517        -0.183      9.3           0.020
+   steady tt duty=0.49 iload=0.1 vin=3.0  rout_ohm                  0.31828       0.31811       -0.00017
+   steady tt duty=0.49 iload=0.1 vin=3.0  stress_pct                93.81         93.73         -0.08
+   steady tt duty=0.49 iload=0.1 vin=3.0  vin_avg                   2.99899       2.99899       +0
+   steady tt duty=0.49 iload=0.1 vin=3.0  vout_avg                  1.46767       1.46768       +1.7e-05
+   steady tt duty=0.5 iload=0.0 vin=3.0   cfb_min_mv                -79.5349      -77.8152      +1.72
+   steady tt duty=0.5 iload=0.0 vin=3.0   iin_ma                    0.613474      0.607307      -0.006167   0.5865        0.011
+   steady tt duty=0.5 iload=0.0 vin=3.0   iin_vdd18_ma              0.00199705    0.00199072    -6.33e-06
+   steady tt duty=0.5 iload=0.0 vin=3.0   ripple_mv                 15.772        15.482        -0.29
+   steady tt duty=0.5 iload=0.0 vin=3.0   stress_pct                93.81         93.69         -0.12
+   steady tt duty=0.5 iload=0.0 vin=3.0   vin_avg                   2.99999       2.99999       +0
+   steady tt duty=0.5 iload=0.0 vin=3.0   vout_avg                  1.50001       1.50001       +1e-06
+   steady tt duty=0.5 iload=0.01 vin=3.0  cfb_min_mv                -79.6071      -78.1923      +1.415
+   steady tt duty=0.5 iload=0.01 vin=3.0  eff_pct                   88.905        89.0258       +0.1208     13.91         0.009
+   steady tt duty=0.5 iload=0.01 vin=3.0  iin_ma                    5.61304       5.60544       -0.0076
+   steady tt duty=0.5 iload=0.01 vin=3.0  iin_vdd18_ma              0.00199692    0.00199163    -5.29e-06
+   steady tt duty=0.5 iload=0.01 vin=3.0  ripple_mv                 15.682        15.351        -0.331
+   steady tt duty=0.5 iload=0.01 vin=3.0  rout_ohm                  0.3184        0.3182        -0.0002
+   steady tt duty=0.5 iload=0.01 vin=3.0  stress_pct                93.81         93.71         -0.1
+   steady tt duty=0.5 iload=0.01 vin=3.0  vin_avg                   2.99989       2.99989       +0
+   steady tt duty=0.5 iload=0.01 vin=3.0  vout_avg                  1.49676       1.49676       +2e-06
+   steady tt duty=0.5 iload=0.1 vin=2.5   cfb_min_mv                -82.6711      -81.8353      +0.8358     217.3         0.004
+   steady tt duty=0.5 iload=0.1 vin=2.5   eff_pct                   95.8842       95.8517       -0.0325
+   steady tt duty=0.5 iload=0.1 vin=2.5   iin_ma                    50.4785       50.4956       +0.0171
+   steady tt duty=0.5 iload=0.1 vin=2.5   iin_vdd18_ma              0.00199375    0.00198795    -5.8e-06
+   steady tt duty=0.5 iload=0.1 vin=2.5   ripple_mv                 59.24         58.242        -0.998      30.76         0.032
+   steady tt duty=0.5 iload=0.1 vin=2.5   rout_ohm                  0.40269       0.4027        +1e-05
+   steady tt duty=0.5 iload=0.1 vin=2.5   stress_pct                93.8          93.79         -0.01
+   steady tt duty=0.5 iload=0.1 vin=2.5   vin_avg                   2.49899       2.49899       +0
+   steady tt duty=0.5 iload=0.1 vin=2.5   vout_avg                  1.20923       1.20922       -1e-06
+   steady tt duty=0.5 iload=0.1 vin=3.0   cfb_min_mv                -80.8995      -79.6554      +1.244      219.1         0.006
+   steady tt duty=0.5 iload=0.1 vin=3.0   eff_pct                   96.7287       96.7513       +0.0226     2.729         0.008
+   steady tt duty=0.5 iload=0.1 vin=3.0   iin_ma                    50.6078       50.5963       -0.0115
+   steady tt duty=0.5 iload=0.1 vin=3.0   iin_vdd18_ma              0.00199695    0.00199124    -5.71e-06
+   steady tt duty=0.5 iload=0.1 vin=3.0   ripple_mv                 62.111        62.045        -0.066      27.89         0.002
+   steady tt duty=0.5 iload=0.1 vin=3.0   rout_ohm                  0.31741       0.31733       -8e-05      0.4826        0.000
+   steady tt duty=0.5 iload=0.1 vin=3.0   stress_pct                93.81         93.65         -0.16       5.19          0.031
+   steady tt duty=0.5 iload=0.1 vin=3.0   vin_avg                   2.99899       2.99899       +0
+   steady tt duty=0.5 iload=0.1 vin=3.0   vout_avg                  1.46775       1.46776       +8e-06
+   steady tt duty=0.51 iload=0.1 vin=2.5  cfb_min_mv                -83.3107      -82.7526      +0.5581
+   steady tt duty=0.51 iload=0.1 vin=2.5  eff_pct                   95.8567       95.8224       -0.0343
+   steady tt duty=0.51 iload=0.1 vin=2.5  iin_ma                    50.4748       50.4925       +0.0177
+   steady tt duty=0.51 iload=0.1 vin=2.5  iin_vdd18_ma              0.00199386    0.00198535    -8.51e-06
+   steady tt duty=0.51 iload=0.1 vin=2.5  ripple_mv                 67.425        67.957        +0.532      22.58         0.024
+   steady tt duty=0.51 iload=0.1 vin=2.5  rout_ohm                  0.407185      0.40727       +8.5e-05
+   steady tt duty=0.51 iload=0.1 vin=2.5  stress_pct                93.81         93.85         +0.04
+   steady tt duty=0.51 iload=0.1 vin=2.5  vin_avg                   2.49899       2.49899       -1e-06
+   steady tt duty=0.51 iload=0.1 vin=2.5  vout_avg                  1.20878       1.20877       -9e-06
+   steady tt duty=0.51 iload=0.1 vin=3.0  cfb_min_mv                -81.3951      -80.1949      +1.2
+   steady tt duty=0.51 iload=0.1 vin=3.0  eff_pct                   96.701        96.7194       +0.0184
+   steady tt duty=0.51 iload=0.1 vin=3.0  iin_ma                    50.6125       50.603        -0.0095
+   steady tt duty=0.51 iload=0.1 vin=3.0  iin_vdd18_ma              0.001997      0.00199032    -6.68e-06
+   steady tt duty=0.51 iload=0.1 vin=3.0  ripple_mv                 71.026        70.97         -0.056      18.97         0.003
+   steady tt duty=0.51 iload=0.1 vin=3.0  rout_ohm                  0.32041       0.32036       -5e-05
+   steady tt duty=0.51 iload=0.1 vin=3.0  stress_pct                93.81         93.5          -0.31
+   steady tt duty=0.51 iload=0.1 vin=3.0  vin_avg                   2.99899       2.99899       +0
+   steady tt duty=0.51 iload=0.1 vin=3.0  vout_avg                  1.46745       1.46746       +5e-06
+   =====================================  ========================  ============  ============  ==========  ============  =========
+
+CPU time of CI
+   The Makefile's signoff target writes build/NAME.signoff.time for each configuration, with the wall time and
+   the user and system time of signoff run and every process that it waited for. ``.ci/run`` ends with each
+   configuration's CPU-minutes and wall minutes, and with the CPU-minutes of the whole run, from bash's
+   ``times``, beside its wall time. The CI run of af0e394 on a clean clone (8 cores, empty HOME) printed
+   210.7 CPU-minutes and 30.0 minutes for signoff/arosc.toml, 12.5 CPU-minutes and 4.7 minutes for
+   signoff/arosc_segment.toml, which runs beside it, and 225.3 CPU-minutes in 32.1 minutes for the whole run
+   with the build and pytest. An earlier run of 5757b16, with the steady runs at 20.5 us and the model bench's
+   two runs at 100 mA, printed 262.8 CPU-minutes in 37.5 minutes. The CI run of c87af2c took 320 CPU-minutes
+   and 45 minutes on the machine of its own session, which this change did not run again here, so the saving
+   on one machine is not measured whole. Side by side at tt on an idle machine here, the steady bench at
+   100 mA took 256 CPU-seconds with the deck of c87af2c (40 us) and 142 with a 20.5 us version of the new
+   one, and 90 at 10.5 us. The cost of a steady run is about 38 CPU-seconds of parse and start and
+   5.2 CPU-seconds per microsecond after it. By the run folders' times the cold starts (about 12 minutes
+   each), the steady runs (1.6 each) and the power-down runs (8 each) now take most of the time, and the
+   target of 190 CPU-minutes and 30 minutes on 8 cores is not met.
 
 Process crossings
 -----------------

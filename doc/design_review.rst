@@ -237,3 +237,43 @@ of that circuit; the figures after are from the CI run named in the README unles
        the inner node of the kit's output buffers. The sequencer's output buffers are now the macro's own, with
        a MiM capacitor on the inner node, and the cold start and power-down read 98.57% at ff_cold and 98.64%
        at ff_hot (start-up and powerdown benches), which meets the 99% rows.
+
+Review of the signed-off 2:1 design and of its CI cost
+------------------------------------------------------
+
+The run logs of the CI run of c87af2c, in which every row was met at five corners, were read for what each
+measurement reads, and the plan's CI budget for a second ratio was recomputed from the same run. The cases of
+the 3:1 plan itself are not built yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and result
+   * - R26
+     - CI took 320 CPU-minutes and 45 minutes on 8 cores, so a 2-core machine would need over 160 minutes
+       against CI's 120, before a second ratio adds rows.
+     - serious
+     - The whole-macro decks keep trtol 7 with xtrtol in spite of d_cosim, the cold start ends at 90 us, the
+       steady bench starts at its settled voltages and runs 12.5 us, the phases bench runs 12.5 us with a
+       20 ns step, and the model bench's runs start as the steady bench's, one run at 100 mA serving both the
+       switch resistances and the transistors' output resistance. No row, corner, condition or sample count
+       changed. CI prints each configuration's CPU time and its own.
+     - The CI run of af0e394 on a clean clone printed 225.3 CPU-minutes in 32.1 minutes on 8 cores, against
+       320 CPU-minutes and 45 minutes in the CI run of c87af2c on its own machine. The target of 190
+       CPU-minutes and 30 minutes is not met (open). ``make tolerance`` compares every long bench at tt with a
+       tight reference: no figure moves by a tenth of its margin (design notes, Tolerance study).
+   * - R29
+     - Each steady ripple figure was read at one phase edge of one cycle: the window's minimum and maximum fell
+       on its first phase edge in every 50% and 49% run and on its last in every 51% run.
+     - moderate
+     - The bench prints each measured cycle's peak-to-peak and keeps the worst. The cause was a start away
+       from the steady state, which decays with a time constant of about 9 us, and the bench now starts CF at
+       its settled voltage (design notes, Steady bench started away from its steady state).
+     - Steady bench, tt, VIN 3.0 V, 100 mA: the five cycles read 80.52 to 80.69 mV at 49% and 70.88 to
+       70.92 mV at 51%, against 80.70 and 71.03 mV in the reference runs of 40.5 us. ss_cold, 49%: 83.27 to
+       83.43 mV, 83.48 mV in a 60.5 us run, against 89.05 mV in the CI run of c87af2c.
