@@ -21,6 +21,7 @@ TOLERANCE_PAIRS := \
 
 # each long bench at tt with the reference tolerances and with the CI settings, and the table of differences;
 # signoff sim exits 1 on a missed row, such as a row read away from its own load, so the run logs decide
+# (command.log for the model bench, which is a command)
 tolerance: build
 	@rm -rf $(TOLERANCE); mkdir -p $(TOLERANCE)/steady
 	@printf '%s\n' $(TOLERANCE_PAIRS) | xargs -P $(TOLERANCE_JOBS) -L 1 sh -c 'out=$$0 bench=$$1; shift; \
@@ -29,7 +30,8 @@ tolerance: build
 	@status=0; for pair in $(TOLERANCE_PAIRS); do \
 	  set -- $$pair; \
 	  for reference in 0 1; do \
-	    logs=$$(ls $(TOLERANCE)/$$1/spec/$$2/tt_*reference_$$reference.0*/run.log 2>/dev/null | wc -l); \
+	    logs=$$(ls $(TOLERANCE)/$$1/spec/$$2/tt_*reference_$$reference.0*/run.log \
+	      $(TOLERANCE)/$$1/spec/$$2/tt_*reference_$$reference.0*/command.log 2>/dev/null | wc -l); \
 	    [ "$$logs" = 1 ] || { echo "$$1: $$logs run logs at reference=$$reference, expected 1"; status=1; }; \
 	  done; \
 	done; exit $$status
