@@ -658,8 +658,9 @@ CPU time of CI
    signoff/arosc_segment.toml, which runs beside it, and 225.3 CPU-minutes in 32.1 minutes for the whole run
    with the build and pytest. An earlier run of 5757b16, with the steady runs at 20.5 us and the model bench's
    two runs at 100 mA, printed 262.8 CPU-minutes in 37.5 minutes. The CI run of c87af2c took 320 CPU-minutes
-   and 45 minutes on the machine of its own session, which this change did not run again here, so the saving
-   on one machine is not measured whole. Side by side at tt on an idle machine here, the steady bench at
+   and 45 minutes on the machine of its own session, which this change did not run again here whole. On this
+   machine ``signoff run signoff/arosc_segment.toml -j 4`` took 18.6 CPU-minutes at c87af2c and 8.8 at af0e394,
+   the two run at the same time. Side by side at tt on an idle machine here, the steady bench at
    100 mA took 256 CPU-seconds with the deck of c87af2c (40 us) and 142 with a 20.5 us version of the new
    one, and 90 at 10.5 us. The cost of a steady run is about 38 CPU-seconds of parse and start and
    5.2 CPU-seconds per microsecond after it. By the run folders' times the cold starts (about 12 minutes
