@@ -127,7 +127,7 @@ def transistor_efficiency(vout, load, power_in):
 
 def start_voltages(vin, load, duty=0.5, period=PERIOD, co=CO, phase_drop=0.3):
     """CF and VOUT once settled, as the steady bench starts them: the longer phase's share, and the offsets of
-    the settled tt runs at no load and per ampere."""
+    settled tt runs at no load and per ampere, the latter growing as VIN falls."""
     if not (vin > 0 and load >= 0 and 0 < duty < 1 and period > 0 and co > 0):
         raise ModelBenchError("start voltages need a positive VIN, period and CO, a load of at least 0 and a duty in (0, 1)")
     vcf = vin / 2 + load * (1 - 2 * duty) * period / (4 * co) + 0.77e-3 - load * (0.05 + 0.053 * (3.0 - vin))

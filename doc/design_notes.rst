@@ -520,8 +520,9 @@ Tolerance study
    ngspice completes them (Reference runs stopped at their first step). The table below was written by
    doc/tolerance.py from the pairs of mk/tolerance.mk, each run with its own command on the decks of af0e394
    (schematic with the extracted segment). The reference runs of the steady, model and phases benches were
-   made on the decks of 5757b16, whose reference settings and start are the same, and the startup and powerdown
-   pairs come from that tree too, whose decks are unchanged since. No figure is flagged. The largest fraction
+   made on the decks of 5757b16, whose reference settings and start are the same, except that the model bench's
+   reference there took the switch resistances from a separate run of 13 us. The startup and powerdown pairs
+   come from that tree too, whose decks are unchanged since. No figure is flagged. The largest fraction
    is 0.099 of the margin, the ripple at VIN 2.5 V and 49% duty: its three measured cycles still rise from
    75.98 to 76.40 mV while the reference's ten still fall from 77.62 to 77.34 mV, so that figure reads about
    1 mV under its settled value at tt.
