@@ -178,6 +178,17 @@ def report(*names):
     return "\n".join([f"let result_{name} = {name}" for name in names] + ["print " + " ".join(f"result_{name}" for name in names)])
 
 
+def mean_measures(start, stop, currents=False):
+    """ngspice measures of the mean input and output over a window, and the names that they print."""
+    names = ["mean_vin", "mean_vout"] + (["mean_iin", "mean_i18"] if currents else []) + ["mean_pin"]
+    window = f"from={start:.6g} to={stop:.6g}"
+    lines = [f"meas tran mean_vin avg v(vin) {window}", f"meas tran mean_vout avg v(vout) {window}"]
+    if currents:
+        lines += [f"meas tran mean_iin avg i(vmeas_vin) {window}", f"meas tran mean_i18 avg i(vmeas_vdd18) {window}"]
+    lines += ["let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)", f"meas tran mean_pin avg power_in {window}"]
+    return "\n".join(lines + [report(*names)]), tuple(names)
+
+
 def results(text, names):
     """Values that a deck printed as result_NAME."""
     values = {}
@@ -350,23 +361,23 @@ rdis diss dis 50
         output resistance and efficiency over the measured periods."""
         # a static test with one phase held on reads s3 about 20% low, because in operation its well
         # selector leaves the well below the source while both terminals are within a threshold
-        stop = REFERENCE_STEADY_STOP if self.reference else RUN_STOP
-        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
+        start, stop = self.window(REFERENCE_STEADY_STOP)
         branches_from = stop - LOADED_MEASURED * PERIOD
-        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
-meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
-let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
-meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
-{report("mean_vin", "mean_vout", "mean_pin")}
-set filetype=binary
-write loaded.raw"""
+        averages, names = mean_measures(start, stop)
+        measure = f"{averages}\nset filetype=binary\nwrite loaded.raw"
         body = self.converter(LOAD, stop, ["vin", "vout", "vdd18", "cft", "cfb", "cfi"] + self.gates, measure)
         log = self.run("loaded", self.transistor_deck("AROSC at the full load", body))
-        values = results(log, ("mean_vin", "mean_vout", "mean_pin"))
+        values = results(log, names)
         values["efficiency"] = transistor_efficiency(values["mean_vout"], LOAD, values["mean_pin"])
         vectors = rawfile.read(self.folder / "loaded.raw")
         return (branch_resistances(vectors, branches_from), mean_dead_time(vectors, branches_from),
                 output_resistance(values["mean_vin"], values["mean_vout"], LOAD), values)
+
+    def window(self, reference_stop):
+        """Measured window and stop time: the CI run's, or the tolerance reference's earlier length."""
+        if self.reference:
+            return reference_stop - REFERENCE_MEASURED * PERIOD, reference_stop
+        return RUN_STOP - MEASURED_PERIODS * PERIOD, RUN_STOP
 
     def converter(self, load, stop, save, measure):
         saves = " ".join(f"v({node})" for node in save)
@@ -398,16 +409,8 @@ iload vout 0 pwl(0 0 0.5u 0 0.502u {load})
 """
 
     def light_deck(self, name, load):
-        stop = REFERENCE_LIGHT_STOP if self.reference else RUN_STOP
-        start = stop - (REFERENCE_MEASURED if self.reference else MEASURED_PERIODS) * PERIOD
-        measure = f"""meas tran mean_vin avg v(vin) from={start:.6g} to={stop:.6g}
-meas tran mean_vout avg v(vout) from={start:.6g} to={stop:.6g}
-meas tran mean_iin avg i(vmeas_vin) from={start:.6g} to={stop:.6g}
-meas tran mean_i18 avg i(vmeas_vdd18) from={start:.6g} to={stop:.6g}
-let power_in = v(vin)*i(vmeas_vin) + v(vdd18)*i(vmeas_vdd18)
-meas tran mean_pin avg power_in from={start:.6g} to={stop:.6g}
-{report("mean_vin", "mean_vout", "mean_iin", "mean_i18", "mean_pin")}
-"""
+        start, stop = self.window(REFERENCE_LIGHT_STOP)
+        measure = mean_measures(start, stop, currents=True)[0] + "\n"
         body = self.converter(load, stop, ["vin", "vout", "vdd18"], measure)
         (self.folder / f"{name}.sp").write_text(self.transistor_deck(f"AROSC core at {load * 1e3:g} mA", body))
 
