@@ -43,8 +43,17 @@ startup-tt: build
 	-signoff sim signoff/arosc.toml startup --corner tt --out build/startup-tt
 	grep -q "^settle_us = " build/startup-tt/spec/startup/tt/run.log
 
+# either order with both ramps, then vdd18 held at 0 for 200 us after vin, pd low and held high
 supplies: build
-	signoff sim benches/supplies.toml supplies --corner tt --at order=0,1 --at ramp=10u,100u -j 2 --out build/supplies
+	@status=0; \
+	signoff sim benches/supplies.toml supplies --corner tt,ff_cold --at order=0,1 --at ramp=10u,100u -j 3 \
+	  --out build/supplies || status=1; \
+	signoff sim benches/supplies.toml supplies --corner tt,ff_cold --at order=0 --at ramp=10u --at lag=200u \
+	  --at pd=0,1 -j 3 --out build/supplies-lag || status=1; \
+	for run in build/supplies/spec/supplies/* build/supplies-lag/spec/supplies/*; do \
+	  echo "$$(basename $$run): $$(cat $$run/run.log $$run/post.log 2>/dev/null | grep -E '^(error|[a-z0-9_]+ = )' | paste -sd ' ')"; \
+	done; \
+	exit $$status
 
 sizing:
 	$(PYTHON) -m sizing.sweep --work build/sizing

@@ -1,4 +1,4 @@
-AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
+AROSC supply sequencing, PD low or held high, both capacitors empty, 30 ohm load
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/arosc_sw_high.spice
 .include ../spice/arosc_seg_mid.spice
@@ -30,12 +30,18 @@ AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include ../spice/arosc_core.spice
 .include ../spice/arosc.spice
 
-* order 0 ramps vin first, order 1 vdd18 first, the other supply 1 us later
+* order 0 ramps vin first, order 1 vdd18 first, the other supply lag after the first has risen
+* pd 1 holds pd high until 5 us after the second supply has risen
 .param order=0
 .param ramp=10u
-.param vin_at={1u + order*(ramp + 1u)}
-.param vdd_at={1u + (1 - order)*(ramp + 1u)}
-.param stop={2u + 2*ramp + 100u}
+.param lag=1u
+.param pd=0
+.param second_at={1u + ramp + lag}
+.param vin_at={order ? second_at : 1u}
+.param vdd_at={order ? 1u : second_at}
+.param pd_release={second_at + ramp + 5u}
+* about 100 us after the later of the reset's release and pd's fall
+.param stop={second_at + ramp + 100u + pd*5u}
 
 * supplies
 vsrc vsrc 0 pwl(0 0 {vin_at} 0 {vin_at + ramp} {vin})
@@ -43,6 +49,8 @@ rsrc vsrc vinb 20m
 cbyp vinb nbyp 10u
 rbyp nbyp 0 5m
 vmeas_vin vinb vin 0
+* The sequencer's d_cosim input bridges switch at half of the corner's vdd, not of v(vdd18), so while
+* vdd18 is below about 0.9 v the simulated logic is not that of the silicon.
 vsrc18 vsrc18 0 pwl(0 0 {vdd_at} 0 {vdd_at + ramp} {vdd})
 rsrc18 vsrc18 vdd18b 0.5
 cbyp18 vdd18b 0 100n
@@ -51,7 +59,7 @@ vmeas_vdd18 vdd18b vdd18 0
 * clock, power-down and reference
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clks clk 50
-vpd pds 0 0
+vpd pds 0 pwl(0 {1.8*pd} {pd_release} {1.8*pd} {pd_release + 2n} 0)
 rpd pds pd 50
 vvref vrefs 0 0.75
 rvref vrefs vref 1k
@@ -69,6 +77,9 @@ cpgood pgood 0 20f
 * parameters as vectors for the control block
 vpar_order par_order 0 {order}
 vpar_ramp par_ramp 0 {ramp}
+vpar_lag par_lag 0 {lag}
+vpar_pd par_pd 0 {pd}
+vpar_pd_release par_pd_release 0 {pd_release}
 vpar_stop par_stop 0 {stop}
 
 .param reference=0
@@ -103,7 +114,9 @@ let settled_at = tend - 10u
 
 let case_order = v(par_order)[0]
 let case_ramp_us = v(par_ramp)[0]*1e6
-echo "case: order $&case_order, ramp $&case_ramp_us us, stop $&stop s"
+let case_lag_us = v(par_lag)[0]*1e6
+let case_pd = v(par_pd)[0]
+echo "case: order $&case_order, ramp $&case_ramp_us us, lag $&case_lag_us us, pd $&case_pd, stop $&stop s"
 
 let iin_peak = missing
 let vout_peak = missing
@@ -119,6 +132,38 @@ let vin_release = missing
 meas tran release when v(xdut.por)=$&half fall=1
 if release gt missing
   meas tran vin_release find v(vin) at=$&release
+end
+
+* cf when the sequencer is released, the later of the reset and pd
+let vcf = v(cft)-v(cfb)
+let vcf_release = missing
+let sequencer_at = release
+if case_pd
+  let pd_release = v(par_pd_release)[0]
+  if pd_release gt sequencer_at
+    let sequencer_at = pd_release
+  end
+end
+if release gt missing
+  meas tran vcf_release find vcf at=$&sequencer_at
+end
+
+* bottom plate below ground and well bias
+let cfb_min = missing
+meas tran cfb_min min v(cfb) from=0 to=$&tend
+let forward = -1
+foreach segment 1 2 3 4 5 6 7 8
+  let well2 = v(xdut.xcore.xseg{$segment}.pw2)
+  let well3 = v(xdut.xcore.xseg{$segment}.pw3)
+  let f1 = vecmax(well2-v(xdut.xcore.xseg{$segment}.a2))
+  let f2 = vecmax(well2-v(xdut.xcore.xseg{$segment}.b2))
+  let f3 = vecmax(well3-v(xdut.xcore.xseg{$segment}.a3))
+  let f4 = vecmax(well3-v(xdut.xcore.xseg{$segment}.b3))
+  foreach f f1 f2 f3 f4
+    if $f gt forward
+      let forward = $f
+    end
+  end
 end
 
 if complete
@@ -137,6 +182,17 @@ if complete
     echo "por_release_us = $&por_release_us"
     echo "vin_at_release_v = $&vin_release"
   end
+  if vcf_release gt missing
+    let sequencer_release_us = sequencer_at*1e6
+    echo "sequencer_release_us = $&sequencer_release_us"
+    echo "vcf_release_v = $&vcf_release"
+  end
+  if cfb_min gt missing
+    let cfb_min_mv = cfb_min*1000
+    echo "cfb_min_mv = $&cfb_min_mv"
+  end
+  let well_forward_mv = forward*1000
+  echo "well_forward_mv = $&well_forward_mv"
 else
   echo "error: the transient stopped at $&tend s"
 end

@@ -176,9 +176,10 @@ make test
 
 `make layout` draws the segment (build/layout/arosc_seg_mid.gds) and writes its merged extracted netlist,
 `make sizing` regenerates the switch sizing tables and prints the widths (see sizing/README.md),
-`make supplies` runs the supply-ramp bench once at the typical corner, `make sag` runs a VDD18 sag on the whole
-macro at the typical corner, and `make crossings` runs the phases, detector, vin_detect and por benches at the
-sf and fs process crossings, cold and hot. `make tolerance` runs each long bench at tt with the CI settings and
+`make supplies` runs the supply-ramp bench at tt and ff_cold with either supply first and with VDD18 held off
+for 200 us after VIN (PD low and PD held high), `make sag` runs a VDD18 sag on the whole macro at ff_hot,
+ff_cold and tt and prints the lowest CFB on the restart, and `make crossings` runs the phases, detector,
+vin_detect and por benches at the sf and fs process crossings, cold and hot. `make tolerance` runs each long bench at tt with the CI settings and
 with a tight reference (deck parameter `reference=1`) and prints the two side by side, with each figure's
 difference as a share of its row's margin, outside CI. Its last result is in
 doc/design_notes.rst.
