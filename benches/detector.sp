@@ -14,10 +14,10 @@ xls vin vdd18 0 vdd18 out outb arosc_level_shifter
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ic v(xls.a)={vin} v(xls.b)=0
 
-* detector enabled, and a second one in reset
-xdet vin vdd18 0 vin okb arosc_vdd18_detect
+* detector enabled with clkok at vdd18, as the running watchdog holds it, and a second one in reset
+xdet vin vdd18 0 vin vdd18 okb arosc_vdd18_detect
 cokb okb 0 50f
-xoff vin vdd18 0 0 okboff arosc_vdd18_detect
+xoff vin vdd18 0 0 vdd18 okboff arosc_vdd18_detect
 cokboff okboff 0 50f
 
 .tran 10n 410u

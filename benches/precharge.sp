@@ -25,7 +25,7 @@ vpre pres 0 pwl(0 0 1u 0 1.002u {vdd})
 rpre pres pre 50
 
 xls_pre vin vdd18 0 pre preh prehb arosc_level_shifter
-xcomp vin vdd18 0 cft cfb preh prehb charged pon ponb arosc_precharge_comp
+xcomp vin vdd18 0 cft cfb preh prehb 0 charged pon ponb arosc_precharge_comp
 xseg1 vin 0 0 vin 0 vin 0 vin pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first
 cload charged 0 5f
 

@@ -2,6 +2,7 @@ AROSC vdd18 sag with the vdd18 detector, power-on reset and sequencer, clk runni
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/arosc_level_shifter.spice
 .include ../spice/arosc_vdd18_detect.spice
+.include ../spice/arosc_clock_watchdog.spice
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
@@ -31,7 +32,8 @@ rpd pds pd 50
 
 * the detector enabled by the shifted disch, as in the core
 xls_disch vin vdd18 0 disch dischh dischhb arosc_level_shifter
-xdetect vin vdd18 0 dischhb okb arosc_vdd18_detect
+xwatchdog vdd18 0 clk disch clkok arosc_clock_watchdog
+xdetect vin vdd18 0 dischhb clkok okb arosc_vdd18_detect
 xpor vin vdd18 0 por arosc_por
 * cf counts as charged at once, so each precharge lasts the synchroniser alone
 xseq vdd18 0 clk pd por vdd18 okb pre run disch done en0 en1 en2 en3 en4 en5 en6 en7 arosc_sequencer

@@ -17,6 +17,8 @@ AROSC vdd18 sag after a soft start, 30 ohm load, recovery inrush
 .include ../spice/arosc_inv18.spice
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
+.include ../spice/arosc_clock_watchdog.spice
+.include ../spice/arosc_cf_discharge.spice
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice

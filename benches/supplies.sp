@@ -17,6 +17,8 @@ AROSC supply sequencing, PD low, both capacitors empty, 30 ohm load
 .include ../spice/arosc_inv18.spice
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
+.include ../spice/arosc_clock_watchdog.spice
+.include ../spice/arosc_cf_discharge.spice
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice

@@ -7,7 +7,8 @@ xcrun run gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xclock vdd18 gnd clk run ck1 ck2 clkbuf arosc_nonoverlap
 xls_p1 vin vdd18 gnd ck1 p1h p1hb arosc_level_shifter
 xls_p2 vin vdd18 gnd ck2 p2h p2hb arosc_level_shifter
-xdetect vin vdd18 gnd dischhb okb arosc_vdd18_detect
+xwatchdog vdd18 gnd clkbuf disch clkok arosc_clock_watchdog
+xdetect vin vdd18 gnd dischhb clkok okb arosc_vdd18_detect
 xgate1 vin gnd p1hb okb p1l p1bl arosc_phase_gate
 xgate2 vin gnd p2hb okb p2l p2bl arosc_phase_gate
 
@@ -31,13 +32,12 @@ xls_en4 vin vdd18 gnd en4 e4 e4b arosc_level_shifter
 xls_en5 vin vdd18 gnd en5 e5 e5b arosc_level_shifter
 xls_en6 vin vdd18 gnd en6 e6 e6b arosc_level_shifter
 xls_en7 vin vdd18 gnd en7 e7 e7b arosc_level_shifter
-xdisch vout gnd dischh arosc_discharge
-* cf bottom plate held at ground in reset, since a floating cf follows vout down as the discharge empties co
-xclamp cfb dischh gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xdisch vout gnd dischh quench arosc_discharge
+xempty vin vdd18 gnd okb disch cft cfb quench arosc_cf_discharge
 
 * precharge of cf to 0.95 vin/2 through segment 1 of s1 and s4, and the comparator's own s1 path, before the phases start
 xls_pre vin vdd18 gnd pre preh prehb arosc_level_shifter
-xprecharge vin vdd18 gnd cft cfb preh prehb charged pon ponb arosc_precharge_comp
+xprecharge vin vdd18 gnd cft cfb preh prehb okb charged pon ponb arosc_precharge_comp
 
 * segment 1 is a sixteenth of each switch, with s1 at l=1.2 so the first cold-start path stays above 4.6 ohm at ff, -20 c
 xseg1 vin gnd p1 p1b p2 p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first

@@ -1,5 +1,5 @@
 * precharge comparator: charged rises once the voltage across cf passes 0.95 vin/2, and holds until pre falls
-.subckt arosc_precharge_comp vin vdd18 gnd cft cfb preh prehb charged pon ponb
+.subckt arosc_precharge_comp vin vdd18 gnd cft cfb preh prehb okb charged pon ponb
 
 * sensed levels
 * cft carries the drop of s1 and cfb that of s4 while they conduct, so the comparator
@@ -50,10 +50,13 @@ xclrp1 tripb preh vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.4 as=0.4 p
 xclrp2 tripb trip vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * precharge switches on from pre until the trip
+* okb holds them off whatever the pre shifter holds, because without vdd18 that shifter settles by mismatch
 xponn1 pon prehb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.8 as=0.8 pd=5.6 ps=5.6
 xponn2 pon trip gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.8 as=0.8 pd=5.6 ps=5.6
+xponn3 pon okb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.8 as=0.8 pd=5.6 ps=5.6
 xponp1 ponstack prehb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=3.2 as=3.2 pd=17.6 ps=17.6
-xponp2 pon trip ponstack vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=3.2 as=3.2 pd=17.6 ps=17.6
+xponp2 ponstack2 trip ponstack vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=3.2 as=3.2 pd=17.6 ps=17.6
+xponp3 pon okb ponstack2 vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=3.2 as=3.2 pd=17.6 ps=17.6
 xponbn ponb pon gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.8 as=0.8 pd=5.6 ps=5.6
 xponbp ponb pon vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2 as=2 pd=10.8 ps=10.8
 

@@ -19,6 +19,7 @@ LIBRARY_CELLS = {
     "arosc_drv_high", "arosc_drv_low_front",
     "arosc_drv_high_pre", "arosc_drv_low_pre", "arosc_level_shifter", "arosc_phase_gate",
     "arosc_vdd18_detect", "arosc_precharge_comp", "arosc_inv18", "arosc_nor3", "arosc_discharge",
+    "arosc_clock_watchdog", "arosc_cf_discharge",
 }
 
 

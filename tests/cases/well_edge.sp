@@ -34,6 +34,8 @@ AROSC core at ss, -20 C from the end of the precharge to the first phase 2, forw
 .include $ROOT/spice/arosc_inv18.spice
 .include $ROOT/spice/arosc_nor3.spice
 .include $ROOT/spice/arosc_discharge.spice
+.include $ROOT/spice/arosc_clock_watchdog.spice
+.include $ROOT/spice/arosc_cf_discharge.spice
 .include $ROOT/spice/arosc_nonoverlap.spice
 .include $ROOT/spice/arosc_slice.spice
 .include $ROOT/spice/arosc_slice_first.spice
