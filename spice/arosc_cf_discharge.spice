@@ -16,7 +16,7 @@ xbp2 quench dischn vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=1
 * discharge across cf
 * 3 ohm in all from vdd18's gate drive, so cf falls from vin/2 under 0.4 v within the 10 us of a fast vin loss
 xrq cft plate sky130_fd_pr__res_generic_po w=100 l=2 $ about 1 ohm, 5 ma/um at the 0.5 a peak
-xqa plate hold cfb gnd sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=80 as=80 pd=176 ps=176 $ about 13 ohm, 26 us
+xqa plate hold cfb gnd sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=160 as=160 pd=352 ps=352 $ about 7 ohm, 16 us
 xqb plate quench cfb gnd sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=800 as=800 pd=1760 ps=1760 $ about 2 ohm at 1.8 v
 
 * cfb clamps
