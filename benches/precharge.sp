@@ -26,7 +26,7 @@ rpre pres pre 50
 
 xls_pre vin vdd18 0 pre preh prehb arosc_level_shifter
 xcomp vin vdd18 0 cft cfb preh prehb 0 charged pon ponb arosc_precharge_comp
-xseg1 vin 0 0 vin 0 vin 0 vin pon ponb cft1 cft cfb cfb out2 out3 gnd4 arosc_slice_first
+xseg1 vin 0 0 vin 0 vin 0 vin pon ponb cft1 cft cfb cfb out2 out3 gnd4 0 0 arosc_slice_first
 cload charged 0 5f
 
 * branch wiring as in the core, 20 mohm each in metal4

@@ -1,5 +1,5 @@
 * cf emptied across its plates and cfb held at ground while okb or disch is high
-.subckt arosc_cf_discharge vin vdd18 gnd okb disch cft cfb quench
+.subckt arosc_cf_discharge vin vdd18 gnd okb disch cft cfb hold quench
 * okb path on vin: vdd18 absent or low, a stopped clock, or reset
 xao1 okbn okb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xap1 okbn okb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=1 as=1 pd=5.8 ps=5.8

@@ -1,5 +1,5 @@
 * one segment of all four switches with their drivers
-.subckt arosc_slice vin gnd p1 p1b p2 p2b en enb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
+.subckt arosc_slice vin gnd p1 p1b p2 p2b en enb cft1 cft2 cfb3 cfb4 out2 out3 gnd4 hold quench
 + ws1=7717 ls1=0.5 ws4=3993 dn1=32 dp1=80 dn23=28 dp23=70 dn4=14 dp4=35
 
 * drivers
@@ -42,4 +42,12 @@ xwt3 pw3 p2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=37.5 as=37
 * leave it up to 0.47 v over its terminals, and 42 us with the well's capacitance keeps them out of the phase edges
 xrw2 pw2 b2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
 xrw3 pw3 gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
+
+* reset ties of both wells
+* in reset every terminal sits near ground, so the wells are held there. the bleeders alone let a 10 us vin ramp
+* lift a well about 0.55 v over its n+ terminals through its deep n-well capacitance
+xrh2 pw2 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrq2 pw2 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrh3 pw3 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrq3 pw3 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
 .ends

@@ -1,5 +1,5 @@
 * segment 1 of all four switches; s1 and s4 also close in precharge
-.subckt arosc_slice_first vin gnd p1 p1b p2 p2b en enb pre preb cft1 cft2 cfb3 cfb4 out2 out3 gnd4
+.subckt arosc_slice_first vin gnd p1 p1b p2 p2b en enb pre preb cft1 cft2 cfb3 cfb4 out2 out3 gnd4 hold quench
 + ws1=3601 ls1=1.2 ws4=1864 dn1=32 dp1=80 dn23=14 dp23=35 dn4=8 dp4=20
 
 * drivers
@@ -32,6 +32,12 @@ xj3 vin gnd a3 b3 pw3 arosc_mid_junctions area=4844 pj=300 emitter=516
 xwt3 pw3 p2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=19.5 as=19.5 pd=133.9 ps=133.9
 xrw2 pw2 b2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
 xrw3 pw3 gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
+
+* reset ties of both wells, as in the drawn segments
+xrh2 pw2 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrq2 pw2 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrh3 pw3 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrq3 pw3 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
 
 * straps scaled from the drawn segment by width, 68.4 and 67.7 mohm
 rsa2 cft2 a2 sky130_fd_pr__res_generic_m4 w=100 l=145.7
