@@ -10,6 +10,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/curves.mk
 include mk/tolerance.mk
+include mk/vin.mk
 
 .PHONY: all build test pytest signoff startup-tt supplies sizing clean
 
