@@ -17,6 +17,8 @@ AROSC VIN dip below the range and its return, core running, all segments on
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_nonoverlap.spice
 .include ../spice/arosc_discharge.spice
+.include ../spice/arosc_clock_watchdog.spice
+.include ../spice/arosc_cf_discharge.spice
 .include ../spice/arosc_slice.spice
 .include ../spice/arosc_slice_first.spice
 .include ../spice/arosc_core.spice

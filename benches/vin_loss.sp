@@ -17,6 +17,8 @@ AROSC loss of VIN with VDD18 up, in power-down or running at 100 mA
 .include ../spice/arosc_inv18.spice
 .include ../spice/arosc_nor3.spice
 .include ../spice/arosc_discharge.spice
+.include ../spice/arosc_clock_watchdog.spice
+.include ../spice/arosc_cf_discharge.spice
 .include ../spice/arosc_por_schmitt.spice
 .include ../spice/arosc_vin_detect.spice
 .include ../spice/arosc_por.spice
@@ -30,8 +32,8 @@ AROSC loss of VIN with VDD18 up, in power-down or running at 100 mA
 .include ../spice/arosc_core.spice
 .include ../spice/arosc.spice
 
-* mode 0: power-down throughout, vin falls at 5 us; mode 1: released at 2 us, 15 ohm load, vin falls 10 us
-* after en[7] rises (at 63.0 us at tt)
+* mode 0 stays in power-down with vin falling at 5 us, and mode 1 is released at 2 us into 15 ohm with vin
+* falling 10 us after en[7] rises (63.0 us at tt)
 .param mode=0
 .param fall=10u
 .param begin={mode ? 73u : 5u}
