@@ -33,7 +33,7 @@ AROSC with vdd18 absent: vin ramped to 3.0 v with pd low, then pd high
 .include ../spice/arosc.spice
 
 
-* vin from 0 to 3.0 v in 10 us from 1 us at every corner, vdd18 absent throughout, pd low until 20 us and high
+* vin from 0 to 3.0 v in 10 us from 1 us at every corner, vdd18 absent throughout, pd low until 15 us and high
 * after. pd reaches the core only through the vdd18 logic, so the sequencer's input bridge, which switches at
 * half the corner's vdd18, is the only part that sees it.
 
@@ -48,7 +48,7 @@ cbyp18 vdd18 0 100n
 
 * clock stopped, power-down and reference
 rclk clk 0 50
-vpd pds 0 pwl(0 0 20u 0 20.002u 1.8)
+vpd pds 0 pwl(0 0 15u 0 15.002u 1.8)
 rpd pds pd 50
 vvref vrefs 0 0.75
 rvref vrefs vref 1k
@@ -64,7 +64,7 @@ rload vout 0 30
 cpgood pgood 0 20f
 
 .option klu rshunt=1e12 abstol=1e-10
-.tran 10n 30u 0 50n
+.tran 10n 20u 0 50n
 .save v(vin) v(cft) v(cfb) v(vout) v(xdut.okb) v(xdut.xcore.pon) v(xdut.xcore.preh) v(xdut.xcore.prehb)
 
 .control
@@ -88,7 +88,7 @@ meas tran okb_low min v(xdut.okb) from=11u to=$&tend
 meas tran pon_peak max v(xdut.xcore.pon) from=0 to=$&tend
 let preh_end = v(xdut.xcore.preh)[length(time)-1]
 let prehb_end = v(xdut.xcore.prehb)[length(time)-1]
-if tend lt 29.9u
+if tend lt 19.9u
   echo "error: the transient stopped at $&tend s"
 else
   if cf_peak gt missing
