@@ -1,5 +1,5 @@
 * cf emptied across its plates and cfb held at ground while okb or disch is high
-.subckt arosc_cf_discharge vin vdd18 gnd okb disch cft cfb hold quench
+.subckt arosc_cf_discharge vin vdd18 gnd okb disch cft cfb hold quench quencht
 * okb path on vin: vdd18 absent or low, a stopped clock, or reset
 xao1 okbn okb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xap1 okbn okb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=1 as=1 pd=5.8 ps=5.8
@@ -23,4 +23,10 @@ xqb plate quench cfb gnd sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=800
 * cf floating on its own would follow vout down as the discharge empties co
 xca cfb hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
 xcb cfb quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+
+* slow gate of the p-well ties
+* the ties lower each well from up to vout over about a microsecond on entry to reset, where a fast pull took
+* cfb to -261 mv through the wells' junctions. 1 mohm into 1.25 pf of mim and the ties' gates.
+xrt quench quencht gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118 $ about 1 mohm, as the well bleeders
+xct quencht gnd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pf
 .ends

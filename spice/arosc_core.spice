@@ -33,21 +33,21 @@ xls_en5 vin vdd18 gnd en5 e5 e5b arosc_level_shifter
 xls_en6 vin vdd18 gnd en6 e6 e6b arosc_level_shifter
 xls_en7 vin vdd18 gnd en7 e7 e7b arosc_level_shifter
 xdisch vout gnd dischh quench arosc_discharge
-xempty vin vdd18 gnd okb disch cft cfb hold quench arosc_cf_discharge
+xempty vin vdd18 gnd okb disch cft cfb hold quench quencht arosc_cf_discharge
 
 * precharge of cf to 0.95 vin/2 through segment 1 of s1 and s4, and the comparator's own s1 path, before the phases start
 xls_pre vin vdd18 gnd pre preh prehb arosc_level_shifter
 xprecharge vin vdd18 gnd cft cfb preh prehb okb charged pon ponb arosc_precharge_comp
 
 * segment 1 is a sixteenth of each switch, with s1 at l=1.2 so the first cold-start path stays above 4.6 ohm at ff, -20 c
-xseg1 vin gnd p1 p1b p2 p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice_first
-xseg2 vin gnd p1 p1b p2 p2b e1 e1b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg3 vin gnd p1 p1b p2 p2b e2 e2b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg4 vin gnd p1 p1b p2 p2b e3 e3b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg5 vin gnd p1 p1b p2 p2b e4 e4b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg6 vin gnd p1 p1b p2 p2b e5 e5b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg7 vin gnd p1 p1b p2 p2b e6 e6b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
-xseg8 vin gnd p1 p1b p2 p2b e7 e7b cft1 cft cfb cfb out2 out3 gnd4 hold quench arosc_slice
+xseg1 vin gnd p1 p1b p2 p2b e0 e0b pon ponb cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice_first
+xseg2 vin gnd p1 p1b p2 p2b e1 e1b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg3 vin gnd p1 p1b p2 p2b e2 e2b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg4 vin gnd p1 p1b p2 p2b e3 e3b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg5 vin gnd p1 p1b p2 p2b e4 e4b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg6 vin gnd p1 p1b p2 p2b e5 e5b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg7 vin gnd p1 p1b p2 p2b e6 e6b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
+xseg8 vin gnd p1 p1b p2 p2b e7 e7b cft1 cft cfb cfb out2 out3 gnd4 hold quencht arosc_slice
 
 * switch branch wiring, 20 mohm each in metal4
 rw1 cft1 cft sky130_fd_pr__res_generic_m4 w=200 l=87

@@ -33,10 +33,13 @@ xwt3 pw3 p2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=19.5 as=19
 xrw2 pw2 b2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
 xrw3 pw3 gnd gnd sky130_fd_pr__res_xhigh_po w=0.35 l=118
 
-* reset ties of both wells, as in the drawn segments
-xrh2 pw2 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+* reset ties of both wells, as in the other slices
+* neither tie may pull a well from vout to ground fast, since its junctions then take cfb below ground
+* (-261 mv at ff_hot on entry to power-down): the okb tie is long and narrow, the disch tie 10 um on a
+* gate that rises over about a microsecond, wide enough to carry the ramp's 8 ua
+xrh2 pw2 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.2 as=0.2 pd=1.8 ps=1.8
 xrq2 pw2 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
-xrh3 pw3 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
+xrh3 pw3 hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.2 as=0.2 pd=1.8 ps=1.8
 xrq3 pw3 quench gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=4 as=4 pd=10.8 ps=10.8
 
 * straps scaled from the drawn segment by width, 68.4 and 67.7 mohm
