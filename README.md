@@ -9,7 +9,9 @@ in phase 1 S1 and S3 place CF in series with the output, in phase 2 S2 and S4 pl
 ```
  CLK --> non-overlap clock (VDD18) --> level shifters --> gated, tapered drivers (VIN) --> S1..S4, 8 segments each
  PD, POR, OKB --> sequencer RTL (VDD18) --> PRE, RUN, EN[7:0], DISCH, DONE --> level shifters, clock, discharge, PGOOD
- VDD18 --> replica level shifter (VIN) --> OKB, both phases off and the sequencer reset while VDD18 is too low
+ VDD18 --> replica level shifter (VIN) --> OKB, the reset state while VDD18 is too low or in power-down
+ CLK --> clock watchdog (VDD18) --> replica, so a stopped clock raises OKB too
+ OKB, DISCH --> CF discharge across its plates, CFB clamp, p-well ties, VOUT discharge
  CFT - CFB --> precharge comparator (VIN), latched --> CHARGED
  VIN, VDD18 --> VIN-valid and VDD18 level detectors --> POR
  VOUT --> res_high_po divider --> comparator (VIN) <-- VREF,  AND DONE --> PGOOD
@@ -27,8 +29,11 @@ p-well while both of its selectors are off. Segment 1 of each switch is a sixtee
 2 to 8 share the rest equally. After power-down is released
 the sequencer precharges CF to 0.95 VIN/2 through segment 1 of S1 and S4, ended by a latched comparator across
 CF, then starts the phases with phase 1 on a falling CLK edge and enables every further segment four clocks
-after the one before, which bounds the inrush of a cold start. A VDD18 sag that the VIN-domain detector sees
-stops the phases and resets the sequencer, so every restart goes through the precharge and the soft start.
+after the one before, which bounds the inrush of a cold start. A VDD18 sag that the VIN-domain detector sees,
+or a CLK level held for 2.2 to 4.1 us, raises OKB and puts the macro in its reset state: both phases and the
+precharge off, CF emptied across its plates, CFB clamped and the p-wells tied to ground, and the sequencer
+reset. DISCH from VDD18 holds the same discharges while VIN falls away. Every restart therefore goes through
+the precharge and the soft start from an emptied CF.
 
 Segments 2 to 8 of S2 and S3 are one drawn cell, arosc_seg_mid (736 fingers of 10 um in a p-well over deep
 n-well, the two well selectors and the last driver stage, 176.65 x 72.25 um, 12,763 um2). The macro is
@@ -44,7 +49,7 @@ drawn geometry (31.8 and 31.5 mohm a side).
 | VIN | supply | 2.5 to 3.0 V | converter input |
 | VDD18 | supply | 1.8 V within 5% | clock, sequencer, level-shifter inputs |
 | GND | supply | 0 V | |
-| CLK | input | 1.8 V | 500 kHz, duty cycle 49% to 51% |
+| CLK | input | 1.8 V | 500 kHz, duty cycle 49% to 51%; a level held for over 2.2 us resets the macro |
 | PD | input | 1.8 V, high = power-down | asynchronous; VIN must be valid before PD falls |
 | VREF | input | 0.75 V | power-good reference, gate load only |
 | VOUT | output | VIN/2 | up to 100 mA |
@@ -178,11 +183,13 @@ make test
 `make sizing` regenerates the switch sizing tables and prints the widths (see sizing/README.md),
 `make supplies` runs the supply-ramp bench at tt and ff_cold with either supply first and with VDD18 held off
 for 200 us after VIN (PD low and PD held high), `make sag` runs a VDD18 sag on the whole macro at ff_hot,
-ff_cold and tt and prints the lowest CFB on the restart, and `make crossings` runs the phases, detector,
-vin_detect and por benches at the sf and fs process crossings, cold and hot. `make tolerance` runs each long bench at tt with the CI settings and
-with a tight reference (deck parameter `reference=1`) and prints the two side by side, with each figure's
-difference as a share of its row's margin, outside CI. Its last result is in
-doc/design_notes.rst.
+ff_cold and tt and prints the lowest CFB on the restart, `make vin-loss` and `make vin-dip` run VIN lost with
+VDD18 up (whole macro) and VIN dips below its range (core), `make clock-stop` stops CLK for 20 us on the whole
+macro at tt, and `make crossings` runs the phases, detector, vin_detect and por benches at the sf and fs
+process crossings, cold and hot. Each prints its figures, and doc/design_notes.rst records them.
+`make tolerance` runs each long bench at tt with the CI settings and with a tight reference (deck parameter
+`reference=1`) and prints the two side by side, with each figure's difference as a share of its row's margin,
+outside CI. Its last result is in doc/design_notes.rst.
 
 The datasheet's figures come from the output folder of a sign-off run (build/signoff/arosc after `make test`).
 `make curves CURVES_NAME="CI run of COMMIT"` redraws its curves from that folder, and
