@@ -230,24 +230,161 @@ Precharge comparator chatter
    the latch was removed. The toggling finishes the charge in steps against that drop and stops when the
    sequencer leaves the precharge. CF stays at VIN/2 and no limit is broken, so the case is left open.
 
-CF charged by a slow VIN ramp (open)
-   With VIN ramped first over 100 us and VDD18 still at 0 V, CFT followed VIN from about 50 us on while CFB
-   stayed near ground, so CF held 2.72 V at 100 us and 2.92 V at 110 us. The power-on reset released at
-   185.8 us, the precharge comparator reported CF charged at once, and VOUT reached 1.973 V, above the 1.95 V
-   rating of the 1.8 V devices on VOUT. The deck of c87af2c, with trtol 1 and run to 110 us, gave the same CF
-   voltages to four digits, so the charge comes from the circuit and not from the tolerance. The path from VIN
-   to CFT has not been found, and the case stands in signoff/pending. With 10 us ramps CF reached 1.33 V
-   before VDD18 rose and VOUT peaked at 1.494 V (supplies bench at tt, ``make supplies`` on the tree of
-   c87af2c with the decks of this change, schematic with the extracted segment).
+CF charged by a slow VIN ramp
+   With VIN ramped first over 100 us and VDD18 still at 0 V, CF held 2.72 V at 100 us and 2.92 V at 110 us,
+   and the start that followed raised VOUT to 1.973 V at tt, above the 1.95 V rating of the 1.8 V devices on
+   VOUT (supplies bench, tree of c87af2c). The path was the precharge. With VDD18 absent the PRE level shifter
+   settles by mismatch, and with PREH high it turned on segment 1 of S1 and S4 and the precharge PMOS, which
+   nothing but PREH gated. The fix is in Supply and clock states, below.
 
-   =====  ======  ==========  =========  ==========  =============  ==============  ======
-   first  ramp    peak input  peak VOUT  final VOUT  reset release  VIN at release  stress
-   =====  ======  ==========  =========  ==========  =============  ==============  ======
-   VIN    10 us   356.1 mA    1.494 V    1.484 V     23.4 us        3.00 V          93.80%
-   VIN    100 us  331.4 mA    1.973 V    1.484 V     185.8 us       3.00 V          93.74%
-   VDD18  10 us   362.0 mA    1.494 V    1.484 V     21.5 us        2.79 V          93.80%
-   VDD18  100 us  333.8 mA    1.576 V    1.484 V     170.4 us       2.05 V          93.76%
-   =====  ======  ==========  =========  ==========  =============  ==============  ======
+Supply and clock states
+-----------------------
+
+The macro has one reset state. It is entered while OKB is high, which the VDD18 detector raises when VDD18 is
+too low to flip the level shifters, when the clock watchdog sees no CLK edge, and in power-down. It is held
+by DISCH on VDD18 while VIN falls away. In that state both phases and the precharge are off, CF is emptied
+across its plates, CFB is clamped to ground, and the middle-switch p-wells are tied to ground. Each entry below
+is a case from the review of the supply and clock states (design review, R32 to R37).
+
+Precharge switched on with VDD18 absent
+   The phases were gated by OKB, but the precharge switches were driven by the PRE level shifter alone. With
+   VDD18 absent that shifter settles by mismatch, and in the 20 fixed-seed samples of the pre_shifter bench
+   (tt, VIN ramped to 3.0 V in 10 us) it settled with PREH high in 10 samples and low in 10. In the whole
+   macro it settled with PREH at 2.57 V at ss_hot and 2.94 V at ff_hot. OKB now pulls the precharge gate low
+   through a third series and parallel pair, so the gate stays at 35 uV in every sample. During the VIN ramp,
+   before OKB has risen, the gate reached 0.30 to 0.65 V, under the thick-oxide threshold. On the unpowered
+   bench (VIN ramped to 3.0 V in 10 us, VDD18 absent, PD low and then high) CF stayed at or under 0.074 mV and
+   VOUT at or under 3.2 mV at the five corners (CI run of f82302a, schematic with the extracted segment).
+
+CF emptied across its plates
+   Nothing emptied CF in power-down or in a stop, so CF kept VIN/2 through every reset, and any later
+   release started with it. The CF discharge is a switch across CFT and CFB through 1 ohm of generic poly.
+   A 400 um thick-oxide NMOS driven from OKB through a VIN buffer empties CF with a time constant of about
+   16 us. A 2 mm NMOS driven from DISCH through thick-oxide inverters on VDD18 adds about 2 ohm, so CF falls
+   under 0.4 V within the 10 us of a fast VIN loss. CFB has one 10 um clamp on each path. The OKB switch was
+   first 200 um, and the clock_stop bench then read CF at 0.897 VIN/2 when CLK returned at ss_hot, against
+   the row's 0.9. At 400 um it reads at most 0.70 VIN/2. Every wake-up is now a cold start (powerdown bench
+   at tt: CF 0.24 mV at the wake-up against 1.51 V before), the lowest CFB of power-down and wake-up rose to
+   -41 to -67 mV (-85 to -122 mV before), and the power-down current at ff_hot read 2.98 uA (3.00 uA before,
+   runs of this change outside CI, schematic with the extracted segment). The p-well ties of the next entry
+   raise it to 3.20 uA, against the 5 uA limit.
+
+P-wells lifted by a VIN ramp
+   The supplies bench prints the well forward bias over the whole run. With VDD18 first and a 10 us VIN ramp
+   it read 546 mV at tt at the end of the ramp, while the cold start that followed read 149 mV at most. The
+   deep n-well under each middle-switch p-well is on VIN, and the ramp couples about 8 uA into each well,
+   which the 1 Mohm bleeder cannot carry. Each well now has two thick-oxide ties to ground, one on OKB's
+   buffer and one on DISCH's. In reset every n+ terminal sits near ground, so the ties only reverse-bias the
+   junctions.
+
+   The first ties were 10 um each on both gates, and they pulled each well from VOUT to ground within tens of
+   nanoseconds of entering reset. The wells' junctions took CFB with them: the sign-off run of 995299d
+   (schematic with the extracted segment, outside CI) read the lowest CFB of power-down entry at -260.6 mV at
+   ff_hot (-41 to -67 mV before the ties) and that of the clock_stop bench at -291.6 mV at ff_cold with CLK
+   held high (-124 mV before). The DISCH tie now keeps 10 um, to carry the ramp's current, on a gate that
+   rises through 1 Mohm into 1.25 pF of MIM, and the OKB tie is 0.5 um wide and 3 um long. The same cases
+   then read -41.3 mV (powerdown, ff_hot) and -110.1 mV (clock_stop, ff_cold, CLK high), and the VDD18-first
+   ramp at tt read 148 mV (runs of d535ad3 outside CI, schematic with the extracted segment).
+
+   With VIN first the ties act only once VIN is above about 1 V, where the thick-oxide buffers start to
+   work, and the ramp lifts the wells earlier. No tie can help there: a thick-oxide NMOS whose gate is at
+   VIN carries 0.38 uA per 10 um at 0.4 V (tt, DC sweep), where the well already sits 0.3 V over VOUT, and the
+   kit's native NMOS carries 265 uA per 10 um with its gate at its source, so it cannot be turned off while
+   the converter runs. A bleeder small enough to carry 8 uA under 0.3 V (about 30 kohm) would draw about
+   200 uA from S3's wells while the converter runs. The figures are in Supply order and lag, below, and the
+   case is listed in signoff/pending.
+
+Clock watchdog
+   The sequencer and the non-overlap clock run on CLK, so nothing noticed a missing edge, and the phase that
+   CLK held stayed on. The watchdog is two RC timers on VDD18 (2.4 Mohm of res_high_po into 2 pF of MIM), one
+   charged while CLK is low and one while it is high, each emptied by the other level. A NOR of the timers,
+   clkok, turns off a series device in the VDD18 detector's replica, so OKB rises and stops the phases, empties
+   CF and resets the sequencer. The watchdog bench reads a trip 2.17 to 4.15 us after the last edge at the
+   five corners, against the longest 3:1 phase of 1.354 us, and 0.75 uA from VDD18 while CLK runs. DISCH cuts
+   the timers' current, so power-down draws nothing from them. Two kicks were found in the first whole-macro
+   runs. The detector's enable edge reached clkok through the series device's gate-drain capacitance and took
+   it to 1.922 V at tt (98.6% of the 1.95 V rating), and the sharp buffered clock kicked the timers' inverter
+   output to 1.844 V. 100 fF on clkok and 50 fF on the inverter output hold both, and the cold start at ff_hot
+   reads 98.36% with its worst device back in the non-overlap NOR (startup bench, schematic).
+
+Clock-stop bench
+   The clock_stop bench starts the core settled at 100 mA into 15 ohm, holds CLK low or high for 20 us and
+   ends 1.5 us after CLK returns, before the sequencer's synchroniser would release it. A 50 ns step limit
+   read -267 mV lowest CFB at the trip with CLK held high, where every gate switched within one accepted
+   11 ns step. At 10 ns and 5 ns the same case read -79.8 and -79.7 mV, and at 25 ns the final deck reads
+   within 1.4 mV of 5 ns (tt, both levels), so the deck uses 25 ns. At the five corners it reads VOUT at most
+   1.451 V, CFB at least -124 mV and CF at the return at most 0.70 VIN/2 (CI run of f82302a, schematic with
+   the extracted segment).
+
+Clock stop of the whole macro
+   ``make clock-stop`` runs the whole macro at tt into 15 ohm, holds CLK low or high for 20 us once the soft
+   start is done, and follows the restart for 40 us. With trtol 7 the run with CLK held low stopped at the
+   watchdog's trip on "time reversal in Icarus Shim VPI", so this deck keeps the trtol of 1 that d_cosim sets.
+   On the tree of d535ad3 (schematic with the extracted segment) the watchdog tripped 3.04 us (low) and
+   3.00 us (high) after the last edge, CF held 0.757 V and 0.587 V when CLK returned, and EN[0] rose again
+   6.0 and 7.0 us after the return, after a fresh precharge. VOUT stayed at or under its running level
+   (1.487 V at most), the input current peaked at 349 and 355 mA, and stress read 94.02%. The lowest CFB,
+   -262 mV in both runs, falls in the first phase 2 of the restart, 10 us after the return. It is the first
+   phase of a cold start into 100 mA, which the specification's cold start into 30 ohm does not load so
+   heavily: the first_phase bench reads -156 mV at tt with 30 ohm.
+
+Restart after a VDD18 sag
+   The restart after a sag read the lowest CFB of any state (R33): DISCH followed only PD and the power-on
+   reset, so from the detector's stop until the reset asserted the CFB clamp was off, the load emptied CO and
+   CF kept its charge, and the restart put CF across an empty CO. The clamp and the discharge of CF now
+   follow OKB as well. ``make sag`` (whole macro, tree of d535ad3, schematic with the extracted segment) reads
+   the lowest CFB at -178.8 mV at ff_hot and -129.3 mV at ff_cold with VDD18 down to 1.10 V (-252 and
+   -197 mV before), -179.5 mV at ff_hot down to 1.13 V, where the detector stops the phases and the reset does
+   not assert, and -160.3 mV at tt down to 1.0 V. Each falls 13 to 14 us after the release, in the
+   restart's first phases, which now start from an emptied CF as a cold start does. At ff_hot OKB asserts at
+   VDD18 = 1.200 V and the reset at the bottom of the sag; at ff_cold both assert together near 1.534 V, so
+   ff_cold has no depth that the detector catches and the reset does not. The well forward bias reads 140 to
+   167 mV over the whole run.
+
+VIN lost while VDD18 is up
+   In power-down with VDD18 up, a VIN loss left CF at VIN/2 with nothing to empty it, and the shifted DISCH,
+   which follows VIN, took the discharge and the clamp off as VIN fell, so CFT stood over VIN and CFB under
+   ground (R34). The discharge of CF, the CFB clamp, the VOUT discharge and the well ties now also take DISCH
+   on VDD18 through thick-oxide buffers, and the VIN-valid reset raises DISCH as VIN goes. ``make vin-loss``
+   (whole macro, VDD18 at its level, tree of d535ad3, schematic with the extracted segment) reads, in
+   power-down with a 10 us fall, CFT at most 139 mV over VIN, CFB at least -3.5 mV and 0.53 mA back out of
+   the VIN pin at tt and ff_hot (862 mV, -625 mV and 18 mA at tt before), and nothing over 0.1 mV with a
+   1 ms fall. Running at 100 mA with a 1 ms fall it reads 127 mV, -91 mV and 0.71 mA. Running at 100 mA
+   with a 10 us fall the converter, still switching until the VIN-valid reset trips at 1.82 V (tt) or
+   1.58 V (ff_hot), returns the charge of CF and CO to VIN through S1: 629 mA at tt and 758 mA at ff_hot,
+   with CFT 634 and 510 mV over VIN, which forward-biases S1's drain junction to its n-well on VIN. A
+   2:1 stage returns charge whenever VIN falls under twice VOUT faster than the load empties CO, so the
+   fix is a body for S1 that follows the higher of VIN and CFT, as the 3:1 plan draws for S5. It is not built
+   yet, and the case is listed in signoff/pending. The 1 ms runs take about 610 (power-down) and 1480
+   (running) CPU-seconds.
+
+VIN dip below the range
+   The VIN-valid detector falls at 1.65 to 2.09 V over the corners, so the core runs on through a dip below
+   the range, and CF follows VIN/2 while VIN is low. When VIN returns, VOUT takes VIN less the discharged CF
+   until the phases share the step, so the peak depends on the depth and on the return's slew. ``make
+   vin-dip`` (core, all segments on, VIN falling in 5 us and held 80 us at the dip, tree of d535ad3,
+   schematic with the extracted segment) read VCF 0.91 to 0.95 V at the step for a dip to 1.9 V, and VOUT
+   peaks of 1.855 to 1.915 V with a 5 us return and 1.880 to 1.960 V with a 1 us return at tt and ff_hot.
+   The deepest dips, 10 mV above the falling level (1.895 V at tt, 1.657 V at ff_hot), read up to 2.051 V
+   at ff_hot without load, and the lowest CFB was -266 mV (ff_hot, 100 mA). A VIN-valid falling level just
+   under 2.5 V at every corner, which a reset on every dip would need, is not within the detector's spread
+   of 0.44 V while its release stays at most 2.5 V. The datasheet therefore states the dip (at least 1.9 V)
+   and the return slew (at most 0.22 V/us) that keep VOUT under 1.95 V at both corners, and the deeper and
+   faster cases are listed in signoff/pending.
+
+Supply order and lag
+   The supplies bench ramps either supply first over 10 or 100 us, with the second following 1 us or, as a
+   lag, 200 us after the first has risen, and PD low or held high until 5 us after the second supply. The
+   sequencer's d_cosim input bridges switch at half of the corner's VDD18, not of the node, so below about
+   0.9 V of VDD18 the simulated logic is not the silicon's; the deck says so. ``make supplies`` (tt and
+   ff_cold, tree of d535ad3, schematic with the extracted segment) reads in all twelve cases VOUT at most
+   1.581 V (VDD18 first over 100 us at ff_cold), CF under 21 uV when the sequencer is released, the lowest
+   CFB at -160 mV and stress at most 99.52%. Before the reset state of R32 the VIN-first 100 us ramp at tt
+   read CF 2.92 V at 110 us and VOUT 1.973 V in the start that followed. The 99.52% is the POR's output stage at ff_cold as the
+   reset releases in the 200 us lag with PD low, the POR node 51 mV under ground against VDD18. The well
+   forward bias reads 140 to 240 mV with VDD18 first and 478 mV (tt) and 572 mV (ff_cold) with VIN first
+   over 10 us, 381 and 377 mV over 100 us: with VIN first the wells rise while VIN is under about 1 V
+   (P-wells lifted by a VIN ramp, above).
 
 Review of the first circuit
 ---------------------------
@@ -409,6 +546,17 @@ which the 36 steady runs took 110, the five cold starts 57, the five power-down 
 29. The entries below record what made each bench dear and what its change moved. Every row keeps its
 corners, conditions and sample counts. Figures are from runs beside other runs on the same 8 cores, so the CPU
 times are higher than in CI, and each comparison was run on one tree with the old and the new deck.
+
+Cost of the supply and clock states
+   The clock watchdog, the CF discharge, the p-well ties and the precharge gating add 317 equations to the core
+   (3565 against 3248 in the phases deck at tt, 995299d against 11f0d48), and that run took 35 to 45% more
+   matrix-load time per run in single runs on this machine, whose run-to-run spread was as large (17.8 to 27.1 s
+   for one deck). The new rows' benches (unpowered, pre_shifter, clock_stop and watchdog) of 995299d took 220
+   CPU-seconds at every corner and sample, run alone. ``signoff run signoff/arosc.toml`` on 11f0d48 and on
+   f82302a, run side by side on the same 8 cores, took 133.9 and 150.2 CPU-minutes: 12.2% more, about a third of
+   it the new rows and the rest the existing benches on the larger core. CI of f82302a printed 109.2 CPU-minutes
+   against 87.1 for 11f0d48 run alone on the same machine earlier the same day, when the unchanged segment
+   configuration also took 5.0 against 4.4 CPU-minutes.
 
 Transient tolerance forced by d_cosim
    Every deck that contains the sequencer holds its d_cosim, an XSPICE 'A' device, and ngspice then cuts trtol

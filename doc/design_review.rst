@@ -277,3 +277,104 @@ the 3:1 plan itself are not built yet and are not listed here.
      - Steady bench, tt, VIN 3.0 V, 100 mA: the five cycles read 80.52 to 80.69 mV at 49% and 70.88 to
        70.92 mV at 51%, against 80.70 and 71.03 mV in the reference runs of 40.5 us. ss_cold, 49%: 83.27 to
        83.43 mV, 83.48 mV in a 60.5 us run, against 89.05 mV in the CI run of c87af2c.
+
+Review of the supply and clock states
+-------------------------------------
+
+Every level shifter of the 2:1 netlists of 11f0d48 was traced to each gate that it reaches, with VDD18 absent,
+low or sagging and VIN absent or low, and short runs of the whole macro or the core followed. A stopped clock
+was added as a case of the same kind. The fixes give the macro one reset state, entered whenever VDD18 is too
+low, the clock has stopped or the sequencer is in reset, and held while VIN falls away. In that state both
+phases and the precharge are off, CF is emptied across its plates, CFB is clamped to ground and the
+middle-switch p-wells are tied to ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and result
+   * - R32
+     - VIN ramped to 3.0 V with VDD18, CLK and PD at 0 V (whole macro, tt, 11f0d48): CF held 1.82 V at 20 us and
+       2.99 V at 60 us, because the PRE level shifter, unpowered, settled with PREH high and turned on
+       segment 1 of S1 and S4 and the precharge PMOS. The next release then raised VOUT to 1.973 V.
+     - serious
+     - OKB, which is high whenever VDD18 is too low, holds the precharge switches off whatever the PRE
+       shifter holds. OKB also empties CF across its plates through a 400 um switch and 1 ohm of poly and
+       clamps CFB. The phases were already gated by OKB.
+     - unpowered bench, every corner (CI run of f82302a): CF at most 0.074 mV and VOUT at most 3.2 mV (rows
+       unpowered_cf and unpowered_vout). pre_shifter bench, 20 mismatch samples: the shifter settles with
+       PREH high in 10 samples and low in 10, and the precharge gate stays at 35 uV in every one (row
+       pre_shifter_unpowered).
+   * - R33
+     - sag_macro, VDD18 down to 1.10 V and back (whole macro, 11f0d48): the lowest CFB read -252 mV at
+       ff_hot and -197 mV at ff_cold, 9 us after the restart began, lower than any cold start (-197 mV) or
+       warm wake-up (-122 mV). During the detector's stop DISCH followed only PD and the power-on reset, so
+       the CFB clamp was off while the load emptied CO and CF kept its charge.
+     - moderate
+     - The clamp and the OKB discharge of CF now hold through every stop that OKB forces, not only through
+       PD and the power-on reset.
+     - ``make sag``, whole macro, tree of d535ad3: the lowest CFB of the restart reads -178.8 mV at ff_hot
+       and -129.3 mV at ff_cold with VDD18 down to 1.10 V, -179.5 mV at ff_hot with VDD18 down to 1.13 V
+       (the detector stops the phases, the reset does not assert) and -160.3 mV at tt down to 1.0 V, each
+       13 to 14 us after the release, in the restart's first phases as in a cold start. The well forward
+       bias reads 140 to 167 mV. A shortened deck would have to keep the sag and the whole restart, so the
+       figures stay in the design notes and are not a row.
+   * - R34
+     - Whole macro, PD high, VDD18 at its level, CF at VIN/2, VIN from 3.0 V to 0 in 10 us (11f0d48):
+       CFT rose 862 mV over VIN at tt (844 mV at ff_hot), CFB fell to -625 mV (-602 mV), and 18 mA (85 mA)
+       left the VIN pin through S1's drain junction. The shifted DISCH follows VIN, so the discharge and the
+       clamp lost their drive as VIN fell, and nothing emptied CF.
+     - serious
+     - The discharge of CF, the CFB clamp, the VOUT discharge and the p-well ties also take DISCH from
+       VDD18 directly through thick-oxide devices (3 ohm across CF), so the VIN-valid reset keeps them on
+       while VIN falls.
+     - ``make vin-loss``, whole macro, tree of d535ad3, VIN from 3.0 V to 0 with VDD18 up. In power-down, in
+       10 us: CFT at most 139 mV over VIN at tt (130 mV at ff_hot), CFB at least -3.5 mV, 0.53 mA (0.47 mA)
+       back out of the VIN pin and CF at 1 mV at the end; in 1 ms at tt every figure is under 0.1 mV or
+       0.01 mA. Running at 100 mA, in 1 ms at tt: 127 mV, -91 mV and 0.71 mA. Running at 100 mA, in 10 us:
+       the converter returns CF's and CO's charge through S1 before the VIN-valid reset trips, 629 mA at tt
+       (758 mA at ff_hot) with CFT 634 mV (510 mV) over VIN and CFB at -172 mV (-218 mV). That case is
+       listed in signoff/pending.
+   * - R35
+     - The VIN-valid detector falls at 1.65 to 2.09 V over the corners, so the core rides through a dip
+       below the range while CF follows VIN/2. Core running, VIN held 50 us at 1.9 V and returned to 3.0 V
+       in 5 us (11f0d48): VOUT peaked at 1.850 V (100 mA) and 1.898 V (10 mA) at tt, 1.856 and 1.895 V at
+       ff_hot.
+     - moderate
+     - No circuit change. The datasheet states the VIN dip and return slew that the runs show the design
+       tolerates, because a VIN-valid falling level just under 2.5 V at every corner is not within reach of
+       the detector's spread (1.65 to 2.09 V).
+     - ``make vin-dip``, core at tt and ff_hot, tree of d535ad3: with a dip to 1.9 V and a 5 us return VOUT
+       peaked at 1.915 V (no load) and 1.857 V (100 mA) at tt, 1.913 and 1.855 V at ff_hot. A 1 us return
+       without load read 1.947 V at tt and 1.960 V at ff_hot, and the deepest dip at ff_hot (1.657 V)
+       2.006 V (5 us) and 2.051 V (1 us). The datasheet's recommended conditions are a dip to at least
+       1.9 V and a return of at most 0.22 V/us. The cases past them are listed in signoff/pending.
+   * - R36
+     - The supplies bench started the second supply 1 us after the first and printed neither CF at the
+       release, the lowest CFB nor the well forward bias.
+     - minor
+     - Lag and PD-hold parameters and those figures; the d_cosim bridges' fixed threshold is stated in the
+       deck.
+     - ``make supplies``, tt and ff_cold, tree of d535ad3: with either supply first over 10 and 100 us, and
+       with VDD18 held at 0 V for 200 us after VIN (PD low and PD held high), VOUT peaks at 1.581 V at most,
+       CF is under 21 uV at the release, the lowest CFB is -160 mV and stress reads 99.52% at most. The
+       well forward bias is 140 to 240 mV with VDD18 first and 377 to 572 mV with VIN first, which is
+       listed in signoff/pending.
+   * - R37
+     - Core at tt, 100 mA, CLK held for 20 us: held low, CF charged to 2.45 V and the first phase 2 after the
+       return lifted VOUT to 2.024 V with CFB at -471 mV; held high, VOUT reached 2.008 V.
+     - serious
+     - A clock watchdog on VDD18 (two RC timers, each emptied by one CLK level) turns off the detector's
+       replica when CLK holds either level for 2.2 to 4.1 us, so OKB stops the phases, empties CF and
+       resets the sequencer, and a returning clock restarts through the precharge and the soft start.
+     - clock_stop bench, every corner, CLK held low and high for 20 us at 100 mA (CI run of f82302a): highest
+       VOUT at most 1.451 V, lowest CFB at least -124 mV, and CF at most 0.70 VIN/2 when
+       CLK returns (rows clock_stop_vout, clock_stop_cfb and clock_stop_restart). watchdog bench: trip
+       after 2.17 to 4.15 us (row watchdog_trip). ``make clock-stop``, whole macro at tt, tree of d535ad3: the
+       watchdog tripped 3.04 us (low) and 3.00 us (high) after the last edge, EN[0] rose again 6.0 and
+       7.0 us after CLK returned, VOUT stayed at or under 1.487 V, and the lowest CFB, -262 mV, fell in the
+       restart's first phase 2 at 100 mA.
