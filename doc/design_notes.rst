@@ -286,8 +286,8 @@ P-wells lifted by a VIN ramp
    then read -41.3 mV (powerdown, ff_hot) and -110.1 mV (clock_stop, ff_cold, CLK high), and the VDD18-first
    ramp at tt read 148 mV (runs of d535ad3 outside CI, schematic with the extracted segment).
 
-   With VIN first the ties act only once VIN is above about 1 V, where the thick-oxide buffers start to
-   work, and the ramp lifts the wells earlier. No tie can help there: a thick-oxide NMOS whose gate is at
+   With VIN first, or both supplies together, the ties act only once VIN is above about 1 V, where the
+   thick-oxide buffers start to work, and the ramp lifts the wells earlier. No tie can help there: a thick-oxide NMOS whose gate is at
    VIN carries 0.38 uA per 10 um at 0.4 V (tt, DC sweep), where the well already sits 0.3 V over VOUT, and the
    kit's native NMOS carries 265 uA per 10 um with its gate at its source, so it cannot be turned off while
    the converter runs. A bleeder small enough to carry 8 uA under 0.3 V (about 30 kohm) would draw about
@@ -383,8 +383,8 @@ Supply order and lag
    read CF 2.92 V at 110 us and VOUT 1.973 V in the start that followed. The 99.52% is the POR's output stage at ff_cold as the
    reset releases in the 200 us lag with PD low, the POR node 51 mV under ground against VDD18. The well
    forward bias reads 140 to 240 mV with VDD18 first and 478 mV (tt) and 572 mV (ff_cold) with VIN first
-   over 10 us, 381 and 377 mV over 100 us: with VIN first the wells rise while VIN is under about 1 V
-   (P-wells lifted by a VIN ramp, above).
+   over 10 us, 381 and 377 mV over 100 us: with VIN first, or both supplies together, the wells rise while VIN
+   is under about 1 V (P-wells lifted by a VIN ramp, above).
 
 Review of the first circuit
 ---------------------------

@@ -362,8 +362,8 @@ middle-switch p-wells are tied to ground.
      - ``make supplies``, tt and ff_cold, tree of d535ad3: with either supply first over 10 and 100 us, and
        with VDD18 held at 0 V for 200 us after VIN (PD low and PD held high), VOUT peaks at 1.581 V at most,
        CF is under 21 uV at the release, the lowest CFB is -160 mV and stress reads 99.52% at most. The
-       well forward bias is 140 to 240 mV with VDD18 first and 377 to 572 mV with VIN first, which is
-       listed in signoff/pending.
+       well forward bias is 140 to 240 mV with VDD18 first and 377 to 572 mV with VIN first. VIN first, or
+       both supplies together, is listed in signoff/pending.
    * - R37
      - Core at tt, 100 mA, CLK held for 20 us: held low, CF charged to 2.45 V and the first phase 2 after the
        return lifted VOUT to 2.024 V with CFB at -471 mV; held high, VOUT reached 2.008 V.
@@ -378,3 +378,9 @@ middle-switch p-wells are tied to ground.
        watchdog tripped 3.04 us (low) and 3.00 us (high) after the last edge, EN[0] rose again 6.0 and
        7.0 us after CLK returned, VOUT stayed at or under 1.487 V, and the lowest CFB, -262 mV, fell in the
        restart's first phase 2 at 100 mA.
+   * - R38
+     - The datasheet gave cold-start CFB and p-well figures, read into 30 ohm, for any load, and named VIN
+       first but not both supplies together.
+     - minor
+     - Conditions read into 30 ohm; both cases stated open.
+     - Documents only, no run.

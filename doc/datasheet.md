@@ -136,8 +136,8 @@ extracted segment" means the whole core with segments 2 to 8 of S2 and S3 from t
 | settling to within 2% of final VOUT | from PD falling, both capacitors empty, 30 ohm | 40.01 | 44.01 | 55.02 | at most 80 | us | all five | schematic with extracted segment |
 | peak input current | cold start, 30 ohm | 202.4 | 369.7 | 437.5 | at most 700 | mA | all five | schematic with extracted segment |
 | peak VOUT | cold start, 30 ohm | 1.237 | 1.494 | 1.497 | at most 1.95 | V | all five | schematic with extracted segment |
-| lowest CFB | cold start | -196.8 | -158.9 | -128.9 | at least -300 | mV | all five | schematic with extracted segment |
-| middle-switch p-well forward voltage | cold start | 140 | 148.6 | 192.1 | at most 300 | mV | all five | schematic with extracted segment |
+| lowest CFB | cold start into 30 ohm | -196.8 | -158.9 | -128.9 | at least -300 | mV | all five | schematic with extracted segment |
+| middle-switch p-well forward voltage | cold start into 30 ohm | 140 | 148.6 | 192.1 | at most 300 | mV | all five | schematic with extracted segment |
 | **Power-down** | | | | | | | | |
 | VOUT 50 us after PD rises | no load | -1.427e-05 | -9.4e-06 | 3.219e-05 | at most 50 | mV | all five | schematic with extracted segment |
 | largest power-switch gate drive | PD high | 0.02181 | 0.02385 | 0.02542 | at most 100 | mV | all five | schematic with extracted segment |
@@ -269,9 +269,16 @@ hold 49% to 51%, to keep the 90 mV ripple of the specification.
 - Mismatch was run with 20 fixed-seed samples at tt on the blocks where matching matters (power-good
   comparator, precharge comparator, dead time, detectors and power-on reset), not on the whole macro.
 - VIN above 3.0 V, VDD18 outside 1.71 to 1.89 V and a 2 ms VDD18 ramp on the whole macro were not simulated.
-- With VIN ramped first and VDD18 absent, the middle-switch p-wells rise up to 572 mV over their n+ terminals
-  while VIN is under about 1 V, where no control has gate drive (`make supplies` on the tree of d535ad3,
-  ff_cold, 10 us ramp; 478 mV at tt). With VDD18 first they stay at or under 240 mV. The case is open.
+- The cold-start rows of CFB and of the p-well forward voltage hold into 30 ohm, the startup bench's only
+  load. A cold start into 100 mA was seen to take CFB below -0.3 V and the middle-switch p-wells over 300 mV
+  above their n+ terminals at ss_hot (whole macro, schematic with the extracted segment, in a run that no
+  bench of the project makes), in the first phase 2 after the precharge, when CF meets a CO that the load
+  holds lower and the charge-sharing current flows up out of GND through S4. The 1.8 V devices and the
+  thick-oxide gates stayed within their ratings in that run. That case fails and is open.
+- With VIN first, or both supplies together, the middle-switch p-wells rise over their n+ terminals while VIN
+  is under about 1 V, where no control has gate drive whatever VDD18 does: up to 572 mV with VIN ramped first
+  and VDD18 absent (`make supplies` on the tree of d535ad3, ff_cold, 10 us ramp; 478 mV at tt), which does
+  not ramp both together. With VDD18 first they stay at or under 240 mV. The case is open.
 - VIN lost in 10 us while the converter runs at 100 mA returns up to 758 mA to VIN through S1 before the
   VIN-valid reset trips, with CFT up to 634 mV over VIN (`make vin-loss` on the tree of d535ad3, tt and
   ff_hot). In power-down, or with a 1 ms fall, CFT stays within 139 mV of VIN. The case is open.
