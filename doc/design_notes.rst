@@ -287,12 +287,12 @@ P-wells lifted by a VIN ramp
    ramp at tt read 148 mV (runs of d535ad3 outside CI, schematic with the extracted segment).
 
    With VIN first, or both supplies together, the ties act only once VIN is above about 1 V, where the
-   thick-oxide buffers start to work, and the ramp lifts the wells earlier. No tie can help there: a thick-oxide NMOS whose gate is at
-   VIN carries 0.38 uA per 10 um at 0.4 V (tt, DC sweep), where the well already sits 0.3 V over VOUT, and the
-   kit's native NMOS carries 265 uA per 10 um with its gate at its source, so it cannot be turned off while
-   the converter runs. A bleeder small enough to carry 8 uA under 0.3 V (about 30 kohm) would draw about
-   200 uA from S3's wells while the converter runs. The figures are in Supply order and lag, below, and the
-   case is listed in signoff/pending.
+   thick-oxide buffers start to work, and the ramp lifts the wells earlier. No tie can help there: a thick-oxide
+   NMOS whose gate is at VIN carries 0.38 uA per 10 um at 0.4 V (tt, DC sweep), where the well already sits 0.3 V
+   over VOUT, and the kit's native NMOS carries 265 uA per 10 um with its gate at its source, so it cannot be
+   turned off while the converter runs. A bleeder small enough to carry 8 uA under 0.3 V (about 30 kohm) would
+   draw about 200 uA from S3's wells while the converter runs. The figures are in Supply order and lag, below,
+   and the case is listed in signoff/pending.
 
 Clock watchdog
    The sequencer and the non-overlap clock run on CLK, so nothing noticed a missing edge, and the phase that
